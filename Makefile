@@ -1,0 +1,37 @@
+# helm-current build and test
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES   := hc_bias hc_cell hc_inv hc_sink hc_amp hc_omirror_p hc_omirror_n
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+PYTHON   ?= python3
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists array test pytest signoff clean
+
+all: netlists array
+	signoff sim signoff/helm_current.toml transfer --corner tt
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 now and then when HOME has no .xschem, so the folder is made first
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
+	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
+
+array: spice/hc_array.spice
+
+spice/hc_array.spice: spice/gen_array.py
+	$(PYTHON) spice/gen_array.py >$@.tmp && mv $@.tmp $@
+
+test: netlists array pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists array
+	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
+
+clean:
+	rm -rf build

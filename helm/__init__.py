@@ -1,0 +1,1 @@
+"""helm-current measurements, design procedure and model fitting."""

@@ -1,0 +1,22 @@
+* helm_current: 7-bit bipolar current DAC, top level
+
+* The code current of the array flows into x; the sink pulls the 64 replica units back out, so
+* the net current into x is (code - 64) units. The amplifier inverts it into iout.
+.subckt helm_current vdd vss iref b6 b5 b4 b3 b2 b1 b0 rng iout
+
+* reference and bias copies
+xbias vdd vss iref vbp vbpc ibn iba hc_bias
+
+* code array, replica and bipolar sink
+xarray vdd vss vbp vbpc b6 b5 b4 b3 b2 b1 b0 x rep hc_array
+xsink vdd vss rep x ibn hc_sink
+
+* class-AB current amplifier
+xamp vdd vss x iba dp dn hc_amp
+
+* range select
+xrng vdd vss rng rngb hc_inv
+xmirp vdd vss dp iout rng rngb hc_omirror_p
+xmirn vdd vss dn iout rng rngb hc_omirror_n
+
+.ends helm_current
