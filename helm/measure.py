@@ -1,0 +1,127 @@
+"""DNL, endpoint INL, zero-code offset and settling time of the DAC's output current."""
+
+from pathlib import Path
+
+import numpy as np
+
+CODES = 128
+ZERO_CODE = 64
+
+
+def read_table(path, columns):
+    """Rows of numbers under one header line, as written by ngspice's wrdata; '#' lines are comments."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("#")]
+    if not lines:
+        raise ValueError(f"{path}: the file is empty")
+    header, *rows = lines
+    if len(header.split()) != columns:
+        raise ValueError(f"{path}: the header has {len(header.split())} names, expected {columns}")
+    if not rows:
+        raise ValueError(f"{path}: no rows under the header")
+    table = []
+    for number, row in enumerate(rows, start=2):
+        words = row.split()
+        if len(words) != columns:
+            raise ValueError(f"{path}: row {number} has {len(words)} values, expected {columns}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise ValueError(f"{path}: row {number} is not numbers: {row.strip()!r}") from None
+        if not all(np.isfinite(values)):
+            raise ValueError(f"{path}: row {number} holds a value that is not finite")
+        table.append(values)
+    return np.array(table)
+
+
+def read_sweep(path):
+    """The output current at codes 0 to 127, from a two-column file of code and current."""
+    table = read_table(path, 2)
+    codes, current = table[:, 0], table[:, 1]
+    if len(codes) != CODES:
+        raise ValueError(f"{path}: {len(codes)} codes, expected {CODES}")
+    if not np.allclose(codes, np.arange(CODES), rtol=0, atol=1e-6):
+        raise ValueError(f"{path}: the codes are not 0 to {CODES - 1} in order")
+    return current
+
+
+def _checked(current):
+    current = np.asarray(current, dtype=float)
+    if current.shape != (CODES,):
+        raise ValueError(f"expected {CODES} codes, got shape {current.shape}")
+    if not np.all(np.isfinite(current)):
+        raise ValueError("the transfer curve holds a value that is not finite")
+    return current
+
+
+def endpoint_lsb(current):
+    """The mean step from code 0 to code 127."""
+    current = _checked(current)
+    lsb = (current[-1] - current[0]) / (CODES - 1)
+    if lsb <= 0:
+        raise ValueError(f"the curve does not rise from code 0 to code {CODES - 1} (endpoint LSB {lsb:g})")
+    return lsb
+
+
+def dnl(current):
+    """Each step's error in endpoint LSB; entry k is the step from code k to k + 1."""
+    current = _checked(current)
+    return np.diff(current) / endpoint_lsb(current) - 1
+
+
+def inl(current):
+    """Each code's distance from the line through codes 0 and 127, in endpoint LSB."""
+    current = _checked(current)
+    lsb = endpoint_lsb(current)
+    return (current - (current[0] + lsb * np.arange(CODES))) / lsb
+
+
+def worst(errors):
+    """The largest magnitude, whatever its sign."""
+    return float(np.max(np.abs(errors)))
+
+
+def zero_offset(current, lsb):
+    """The signed output at code 64 in the given (nominal) LSB."""
+    if not lsb > 0:
+        raise ValueError(f"the nominal LSB must be positive, got {lsb!r}")
+    return float(_checked(current)[ZERO_CODE] / lsb)
+
+
+def settling_time(time, signal, edge, final, band, window_end):
+    """Time from the input edge until the signal stays within band of final, up to window_end.
+
+    The crossing into the band is interpolated between samples. A signal that is outside the band at
+    the window's end has not settled, so that raises ValueError rather than giving a time.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape:
+        raise ValueError(f"time and signal differ in shape: {time.shape} and {signal.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise ValueError("the waveform holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time does not increase")
+    if not (np.isfinite(final) and band > 0):
+        raise ValueError(f"need a finite final value and a positive band, got {final!r} and {band!r}")
+    if not edge < window_end:
+        raise ValueError(f"the window ends at {window_end:g} s, not after the edge at {edge:g} s")
+    if time[-1] < window_end * (1 - 1e-9):
+        raise ValueError(f"the waveform ends at {time[-1]:g} s, before the window's end at {window_end:g} s")
+
+    inside_window = (time >= edge) & (time <= window_end)
+    time, signal = time[inside_window], signal[inside_window]
+    if len(time) < 2:
+        raise ValueError(f"fewer than two samples between {edge:g} s and {window_end:g} s")
+    distance = np.abs(signal - final)
+    outside = np.flatnonzero(distance > band)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise ValueError(f"not settled: {distance[-1]:g} from the final value at {time[-1]:g} s, band {band:g}")
+
+    share = (distance[last] - band) / (distance[last] - distance[last + 1])
+    return float(time[last] + share * (time[last + 1] - time[last]) - edge)
