@@ -7,7 +7,7 @@ PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists array test pytest signoff clean
+.PHONY: all netlists array test pytest signoff amplifier clean
 
 all: netlists array
 	signoff sim signoff/helm_current.toml transfer --corner tt
@@ -32,6 +32,10 @@ pytest:
 
 signoff: netlists array
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
+
+# the amplifier's design procedure; prints the tables of docs/amplifier.md
+amplifier: netlists
+	$(PYTHON) -m helm.gmid --tradeoff --mismatch 30 --checks
 
 clean:
 	rm -rf build

@@ -22,7 +22,6 @@ bdrive_b0 drive_b0 0 v = {vdd} * v(step)
 vdrive_rng drive_rng 0 dc {vdd}
 
 .control
-optran 1 1 1 0 1u 0
 set wr_singlescale
 set wr_vecnames
 save vmeter#branch

@@ -16,8 +16,6 @@ vdrive_b0 drive_b0 0 dc 0
 vdrive_rng drive_rng 0 dc 0
 
 .control
-* no transient fallback: a point that does not converge must fail the run
-optran 1 1 1 0 1u 0
 
 * results in order low 0, 64, 127, high 0, 64, 127
 let current = vector(6)

@@ -1,1 +1,1 @@
-"""helm-current measurements, design procedure and model fitting."""
+"""helm-current measurements and the amplifier design procedure."""

@@ -1,0 +1,34 @@
+# Review findings and the runs that close them
+
+The design review of the plan (doc/design_review.rst) found the faults DR-1 to DR-9 and, in a
+second round, R2-1. This page names, for each, the run or test that shows it closed, or says why it
+is still open. Every figure is from the schematic (first-cut transistors with estimated wire
+loads). "The corner runs" below are `signoff sim signoff/helm_current.toml transfer settle -j 8`,
+which ran both benches at tt, ss_cold, ss_hot and ff_hot. "The stage deck" is `python3 -m
+helm.gmid --tradeoff --mismatch 30 --checks`, which simulates the netlists of hc_amp, hc_omirror_p
+and hc_omirror_n with the code current applied at X as an ideal current (-64, 0 and +63 uA for
+codes 0, 64 and 127); its tables are in docs/amplifier.md.
+
+| ID | State | Shown by |
+|---|---|---|
+| DR-1 | closed | M3 and M4 sit in their own n-wells tied to their sources. At ss_cold every current-carrying device of hc_amp and both mirrors is saturated at codes 0, 64 and 127 in both ranges, with at least 0.14 V of Vds - Vdsat (stage deck, table "Headroom at ss_cold"). The whole circuit meets function (0.42 %) and settle (218 ns) at ss_cold in the corner runs. |
+| DR-2 | closed | M2 and M4 are in one series branch fed by M9 alone, with the level set by an rppd divider at gate_p. A 5 % step of the amplifier's bias current moves X by 15.3 mV at ss_cold and 15.7 mV at ff_hot, 17.7 mV at worst (ss_hot), within 20 mV (stage deck, table "Bias offset"). |
+| DR-3 | closed at tt | The transfer bench prints the systematic zero-code output: -0.0044 LSB in both ranges at tt, and -0.030 LSB at worst (ss_hot), in the corner runs. eps_p - eps_n is +0.004 % at Iq at tt (stage deck). The zero_low and zero_high rows are judged by the mismatch run in `signoff run`. |
+| DR-4 | closed for the schematic | Iq is tabulated against the zero-code sigma and the settling time in docs/amplifier.md (four values of Iq). At Iq = 33.5 uA the 0 -> 127 step settles in 218 to 277 ns over the four corners (corner runs), against 500 ns. |
+| DR-5 | closed | The output mirrors are plain long-channel mirrors, with no cascode. The operating points at ss_cold at codes 0, 64 and 127 list every device with its Vds - Vdsat (stage deck). The smallest margins are M1 at code 0 (0.143 V), M9 (0.153 V) and M3 at code 127 (0.185 V). These come from the stage deck, not from the whole circuit. |
+| DR-6 | open | The model and its bench are not built yet (signoff/pending: model, fault_model, helm_current:spec:model_agreement). |
+| DR-7 | open | The linearity bench runs two DC sweeps of 128 codes a sample with continuation, as planned, but a sample takes about 3.8 minutes instead of the 15 s estimate, because code steps that turn the LSB group off fall back to gmin stepping. The planted fault is aimed at transfer, which takes about 30 s a corner. CI's own elapsed time is printed by `.ci/run`. |
+| DR-8 | closed | ss_hot is a locked corner. The settle bench takes its final values from DC operating points at codes 127 and 0 in the same deck, and the slowest 0 -> 127 step is 277 ns at ss_hot (corner runs). The test `test_window_that_ends_too_early_does_not_pass` in tests/test_measure.py shows that a window that ends before the signal settles gives no time. |
+| DR-9 | closed | Every device whose gate swings rail to rail is at the kit's rated length or longer. The list follows. The datasheet, not written yet, must state the 0.3 V overstress at 3.6 V. |
+| R2-1 | open, not built yet | No block is drawn. The rule is written into docs/layout.md and the item stands in signoff/pending as layout_rule_script. |
+
+## Devices with rail-to-rail gates (DR-9)
+
+| Cell | Device | Type | W / L (um) | Rated L (um) |
+|---|---|---|---|---|
+| hc_inv | M1 | sg13_hv_nmos | 2 / 0.6 | 0.6 |
+| hc_inv | M2 | sg13_hv_pmos | 4 / 0.5 | 0.5 |
+| hc_cell | M3, M4 (steering pair) | sg13_hv_pmos | 1 / 0.5 | 0.5 |
+| hc_omirror_p | M13, M14 (range switches) | sg13_hv_pmos | 4 / 0.5, 1 / 0.5 | 0.5 |
+| hc_omirror_n | M15, M16 (range switches) | sg13_hv_nmos | 4 / 0.6, 1 / 0.6 | 0.6 |
+| hc_bias | M3 (gate at vss) | sg13_hv_pmos | 1 / 0.5 | 0.5 |
