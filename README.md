@@ -49,10 +49,10 @@ specification's limit is in the last column.
 | Settling, 127 -> 0 (not a row) | 373 to 431 ns | corners | none |
 | Power, tt, 3.3 V, 27 C, code 64, high range | 1.69 mW | tt | 2.6 mW |
 | Amplifier input resistance, tt | 1711 ohm | tt | 2000 ohm |
-| Zero-code output, mean + 3 sigma, low range | see the mismatch run | mismatch | 1 LSB |
-| Zero-code output, mean + 3 sigma, high range | see the mismatch run | mismatch | 1 LSB |
-| Worst DNL, either range, 30 samples | see the mismatch run | mismatch | 0.5 LSB |
-| Worst endpoint INL, low range, 30 samples | see the mismatch run | mismatch | 1 LSB |
+| Zero-code output, mean -/+ 3 sigma, low range | -0.49 to +0.41 LSB | mismatch | +-1 LSB |
+| Zero-code output, mean -/+ 3 sigma, high range | -0.44 to +0.37 LSB | mismatch | +-1 LSB |
+| Worst DNL, 30 samples, low and high range | 0.112 and 0.112 LSB | mismatch | 0.5 LSB |
+| Worst endpoint INL, low range, 30 samples | 0.116 LSB | mismatch | 1 LSB (stretch 0.5) |
 | Model against transistors | not built yet | none | 0.3 LSB |
 
 The rows for range ratio and halves agreement are to be judged with the amplifier extracted. Until
