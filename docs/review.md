@@ -17,7 +17,7 @@ codes 0, 64 and 127); its tables are in docs/amplifier.md.
 | DR-4 | closed for the schematic | Iq is tabulated against the zero-code sigma and the settling time in docs/amplifier.md (four values of Iq). At Iq = 33.5 uA the 0 -> 127 step settles in 218 to 277 ns over the four corners (corner runs), against 500 ns. |
 | DR-5 | closed | The output mirrors are plain long-channel mirrors, with no cascode. The operating points at ss_cold at codes 0, 64 and 127 list every device with its Vds - Vdsat (stage deck). The smallest margins are M1 at code 0 (0.143 V), M9 (0.153 V) and M3 at code 127 (0.185 V). These come from the stage deck, not from the whole circuit. |
 | DR-6 | open | The model and its bench are not built yet (signoff/pending: model, fault_model, helm_current:spec:model_agreement). |
-| DR-7 | closed | The linearity bench runs two DC sweeps of 128 codes a sample with continuation, as planned. A sample takes about 4 minutes alone and about 8 minutes with eight side by side, far over the 15 s estimate, because every code step that turns the LSB group off falls back to gmin stepping. The planted fault is aimed at function_tt and took 10 s. `.ci/run` on a clean clone with an empty HOME took 944 s in all, within the 20 minute target, of which the spec check of `signoff run` was about 15 minutes. |
+| DR-7 | closed | The linearity bench runs two DC sweeps of 128 codes a sample with continuation, as planned. A sample takes about 4 minutes alone and about 8 minutes with eight side by side, far over the 15 s estimate, because every code step that turns the LSB group off falls back to gmin stepping. The planted fault is aimed at function_tt and took 10 s. `.ci/run` on a clean clone with an empty HOME took 944 s in all, within the 20 minute target, of which the spec check of `signoff run` took 929 s. |
 | DR-8 | closed | ss_hot is a locked corner. The settle bench takes its final values from DC operating points at codes 127 and 0 in the same deck, and the slowest 0 -> 127 step is 277 ns at ss_hot (corner runs). The test `test_window_that_ends_too_early_does_not_pass` in tests/test_measure.py shows that a window that ends before the signal settles gives no time. |
 | DR-9 | closed | Every device whose gate swings rail to rail is at the kit's rated length or longer. The list follows. The datasheet, not written yet, must state the 0.3 V overstress at 3.6 V. |
 | R2-1 | open, not built yet | No block is drawn. The rule is written into docs/layout.md and the item stands in signoff/pending as layout_rule_script. |
