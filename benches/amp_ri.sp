@@ -23,8 +23,9 @@ xmirn vdd vss dn iout rng rngb hc_omirror_n
 
 * summing-node load
 vammeter iout iout_load 0
-xrload iout_load vmid vss rsil w=1e-6 l=13.1e-6 m=1 b=0
-xcload iout_load vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
+* the same 100 ohm and 2 pF as the whole-circuit benches
+xrload iout_load vmid vss rsil w=2u l=27.56u
+xcload iout_load vss cap_cmim w=36.5u l=36.5u
 
 * test current at x, no dc
 itest 0 x dc 0 ac 1

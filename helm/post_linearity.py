@@ -1,10 +1,9 @@
 """Figures of the linearity bench from the two sweeps that its deck wrote."""
 
-import os
 import sys
 from pathlib import Path
 
-from helm import measure
+from helm import measure, post
 
 RANGES = (("low", 1e-6), ("high", 5e-6))
 
@@ -19,19 +18,5 @@ def figures(folder):
     return found
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise ValueError("SIGNOFF_DIR is not set")
-        found = figures(folder)
-    except ValueError as error:
-        print(f"post_linearity: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(post.run("post_linearity", figures))

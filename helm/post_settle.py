@@ -1,10 +1,9 @@
 """Settling times of the settle bench from the waveform and the final values that its deck wrote."""
 
-import os
 import sys
 from pathlib import Path
 
-from helm import measure
+from helm import measure, post
 
 # half an LSB of the high range
 BAND = 2.5e-6
@@ -26,19 +25,5 @@ def figures(folder):
     return found
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise ValueError("SIGNOFF_DIR is not set")
-        found = figures(folder)
-    except ValueError as error:
-        print(f"post_settle: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(post.run("post_settle", figures))

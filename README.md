@@ -35,7 +35,7 @@ Technology" (docs/amplifier.md).
 Every figure below is from the schematic: first-cut transistors with estimated wire loads, the
 amplifier not yet drawn. "corners" is `signoff sim signoff/helm_current.toml transfer settle -j 8`
 at tt, ss_cold, ss_hot and ff_hot. "tt" is `signoff sim signoff/helm_current.toml BENCH --corner
-tt`. "mismatch" is the 30-sample run at tt inside `signoff run signoff/helm_current.toml`. The
+tt`. "oppoints" is `signoff sim signoff/helm_current.toml oppoints` at the four corners. "mismatch" is the 30-sample run at tt inside `signoff run signoff/helm_current.toml`. The
 specification's limit is in the last column.
 
 | Figure | Value | Run | Limit |
@@ -53,6 +53,7 @@ specification's limit is in the last column.
 | Zero-code output, mean -/+ 3 sigma, high range | -0.44 to +0.37 LSB | mismatch | +-1 LSB |
 | Worst DNL, 30 samples, low and high range | 0.112 and 0.112 LSB | mismatch | 0.5 LSB |
 | Worst endpoint INL, low range, 30 samples | 0.116 LSB | mismatch | 1 LSB (stretch 0.5) |
+| Smallest Vds - Vdsat, codes 0, 64, 127, high range | 0.142 V (ss_cold), 0.141 V (tt), 0.092 V (ff_hot), 0.073 V (ss_hot) | oppoints | 0.1 V (the plan's budget, not a row) |
 | Model against transistors | not built yet | none | 0.3 LSB |
 
 The rows for range ratio and halves agreement are to be judged with the amplifier extracted. Until

@@ -45,3 +45,14 @@ A single rppd resistor under M4 set the level of the bias branch, but a 5 % step
 bias current then moved X by 29.3 mV at tt, over the 20 mV budget. The level is now set by a
 divider from vdd (70 k and 6.8 k), which holds gate_p through 6.3 k. X moves by 15.9 mV at tt and
 at most 17.7 mV at ss_hot (docs/amplifier.md, bias offset).
+
+## Less than 0.1 V of headroom at the hot corners
+
+The plan asks for 0.1 V of Vds - Vdsat on every current-carrying device. The oppoints bench
+(`signoff sim signoff/helm_current.toml oppoints`) meets it at tt (0.141 V) and ss_cold (0.142 V)
+but not at ss_hot, where hc_amp's M3 has 0.073 V at code 127, or at ff_hot, where the input
+cascode of hc_sink has 0.092 V. At 85 C the saturation voltage of M3 at 71 uA rises to 0.27 V
+while X sits lower, and at ff_hot the sink's cascode bias diode gives a smaller gate voltage, so
+the cascode's drain sits lower. Every device is still saturated and every row is met. The fix
+belongs to closing the corners (a lower midpoint for M3, a longer cascode bias diode for the
+sink), and the item stands in signoff/pending as headroom_corners until then.

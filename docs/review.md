@@ -11,11 +11,11 @@ codes 0, 64 and 127); its tables are in docs/amplifier.md.
 
 | ID | State | Shown by |
 |---|---|---|
-| DR-1 | closed | M3 and M4 sit in their own n-wells tied to their sources. At ss_cold every current-carrying device of hc_amp and both mirrors is saturated at codes 0, 64 and 127 in both ranges, with at least 0.14 V of Vds - Vdsat (stage deck, table "Headroom at ss_cold"). The whole circuit meets function (0.42 %) and settle (218 ns) at ss_cold in the corner runs. |
+| DR-1 | closed | M3 and M4 sit in their own n-wells tied to their sources. The oppoints bench (`signoff sim signoff/helm_current.toml oppoints --corner ss_cold`) lists every current-carrying device of the bias, the array units, the sink, hc_amp and both mirrors in the whole circuit at codes 0, 64 and 127 in the high range. At ss_cold the smallest Vds - Vdsat is 0.142 V (hc_amp M1 at code 0), and M9 has 0.153 V. The stage deck gives the same for both ranges (docs/amplifier.md, "Headroom at ss_cold"). The whole circuit meets function (0.42 %) and settle (218 ns) at ss_cold in the corner runs. |
 | DR-2 | closed | M2 and M4 are in one series branch fed by M9 alone, with the level set by an rppd divider at gate_p. A 5 % step of the amplifier's bias current moves X by 15.3 mV at ss_cold and 15.7 mV at ff_hot, 17.7 mV at worst (ss_hot), within 20 mV (stage deck, table "Bias offset"). |
 | DR-3 | closed at tt | The transfer bench prints the systematic zero-code output: -0.0044 LSB in both ranges at tt, and -0.030 LSB at worst (ss_hot), in the corner runs. eps_p - eps_n is +0.004 % at Iq at tt (stage deck). In the 30-sample mismatch run at tt (`signoff run`), mean -/+ 3 sigma of the zero-code output is -0.49 to +0.41 LSB in the low range and -0.44 to +0.37 LSB in the high range. |
 | DR-4 | closed for the schematic | Iq is tabulated against the zero-code sigma and the settling time in docs/amplifier.md (four values of Iq). At Iq = 33.5 uA the 0 -> 127 step settles in 218 to 277 ns over the four corners (corner runs), against 500 ns. |
-| DR-5 | closed | The output mirrors are plain long-channel mirrors, with no cascode. The operating points at ss_cold at codes 0, 64 and 127 list every device with its Vds - Vdsat (stage deck). The smallest margins are M1 at code 0 (0.143 V), M9 (0.153 V) and M3 at code 127 (0.185 V). These come from the stage deck, not from the whole circuit. |
+| DR-5 | closed at ss_cold | The output mirrors are plain long-channel mirrors, with no cascode. The oppoints bench lists every device with its Vds - Vdsat at codes 0, 64 and 127. The smallest margins are 0.142 V at ss_cold and 0.141 V at tt, against the plan's 0.1 V. At the other two corners the same bench finds less: 0.073 V at ss_hot (hc_amp M3 at code 127) and 0.092 V at ff_hot (the input cascode of hc_sink). Every device is still saturated and every row is met, but the margin is below the plan's, so the item `headroom_corners` is in signoff/pending. |
 | DR-6 | open | The model and its bench are not built yet (signoff/pending: model, fault_model, helm_current:spec:model_agreement). |
 | DR-7 | closed | The linearity bench runs two DC sweeps of 128 codes a sample with continuation, as planned. A sample takes about 4 minutes alone and about 8 minutes with eight side by side, far over the 15 s estimate, because every code step that turns the LSB group off falls back to gmin stepping. The planted fault is aimed at function_tt and took 10 s. `.ci/run` on a clean clone with an empty HOME took 944 s in all, within the 20 minute target, of which the spec check of `signoff run` took 929 s. |
 | DR-8 | closed | ss_hot is a locked corner. The settle bench takes its final values from DC operating points at codes 127 and 0 in the same deck, and the slowest 0 -> 127 step is 277 ns at ss_hot (corner runs). The test `test_window_that_ends_too_early_does_not_pass` in tests/test_measure.py shows that a window that ends before the signal settles gives no time. |
