@@ -19,4 +19,12 @@ xrng vdd vss rng rngb hc_inv
 xmirp vdd vss dp iout rng rngb hc_omirror_p
 xmirn vdd vss dn iout rng rngb hc_omirror_n
 
+* wires between cells, which the extraction of each drawn cell does not see
+* x: 300 um of Metal2 from the array to the amplifier
+xcx x vss cparasitic c=50f
+* dp, dn: 200 um from the amplifier to each mirror; iout: 200 um to the pad side
+xcdp dp vss cparasitic c=30f
+xcdn dn vss cparasitic c=30f
+xciout iout vss cparasitic c=30f
+
 .ends helm_current

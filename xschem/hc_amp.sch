@@ -105,14 +105,14 @@ C {devices/lab_pin.sym} 100 120 0 1 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 100 180 0 1 {name=l26 lab=gate_p}
 C {sg13g2_pr/rppd.sym} 300 150 0 0 {name=R2
 w=0.5e-6
-l=12.8e-6
+l=13.85e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {6.8 k: the divider holds gate_p through 6.3 k, so a 5 % step of iba moves in by 16 mV, not 29 mV} 240 200 0 0 0.2 0.2 {}
+T {7.4 k: sets in where M1 at ss_cold and M3 at ss_hot keep equal headroom; the divider holds gate_p through 6.7 k, so a 5 % step of iba moves in by about 17 mV} 240 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 300 120 0 1 {name=l27 lab=gate_p}
 C {devices/lab_pin.sym} 300 180 0 1 {name=l28 lab=vss}
 T {input pair} 600 -320 0 0 0.25 0.25 {}
@@ -142,33 +142,3 @@ C {devices/lab_pin.sym} 620 -30 0 1 {name=l33 lab=in}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l34 lab=gate_p}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l35 lab=dn}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l36 lab=in}
-T {wire loads} 900 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 900 -200 0 0 {name=C1
-model=cparasitic
-C=50f
-spiceprefix=X
-}
-T {in: 300 um of Metal2 to the array} 930 -210 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 900 -230 0 1 {name=l37 lab=in}
-C {devices/lab_pin.sym} 900 -170 0 1 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=C2
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 900 -30 0 1 {name=l39 lab=mid}
-C {devices/lab_pin.sym} 900 30 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=C3
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1000 -30 0 1 {name=l41 lab=gate_n}
-C {devices/lab_pin.sym} 1000 30 0 1 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=C4
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1100 -30 0 1 {name=l43 lab=gate_p}
-C {devices/lab_pin.sym} 1100 30 0 1 {name=l44 lab=vss}

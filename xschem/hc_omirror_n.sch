@@ -26,21 +26,21 @@ C {devices/lab_pin.sym} -180 30 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} -180 0 0 1 {name=l4 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M8A
 l=10u
-w=59.87u
+w=59.88u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 T {segment 1, always on} -40 60 0 0 0.2 0.2 {}
-T {segments 0.2 % narrower than M7: this cancels the DIBL gain of a drain at vdd/2 against the 1 V diode, so eps_n meets eps_p at tt} -40 90 0 0 0.2 0.2 {}
+T {segments 0.2 % narrower than M7 (four fingers of 14.97 um against 15 um): this cancels the DIBL gain of a drain at vdd/2 against the 1 V diode, so eps_n meets eps_p at tt} -40 90 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l5 lab=out}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=dn}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=M8B
 l=10u
-w=59.87u
+w=59.88u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 220 30 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l12 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M8C
 l=10u
-w=59.87u
+w=59.88u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 420 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M8D
 l=10u
-w=59.87u
+w=59.88u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 620 30 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M8E
 l=10u
-w=59.87u
+w=59.88u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -114,27 +114,3 @@ C {devices/lab_pin.sym} 720 -190 0 1 {name=l29 lab=segment_gate}
 C {devices/lab_pin.sym} 680 -160 0 0 {name=l30 lab=rngb}
 C {devices/lab_pin.sym} 720 -130 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 720 -160 0 1 {name=l32 lab=vss}
-T {wire loads} 1000 -260 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 -160 0 0 {name=C1
-model=cparasitic
-C=30f
-spiceprefix=X
-}
-T {dn: 200 um across the six devices} 1030 -170 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1000 -190 0 1 {name=l33 lab=dn}
-C {devices/lab_pin.sym} 1000 -130 0 1 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=C2
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1000 -30 0 1 {name=l35 lab=segment_gate}
-C {devices/lab_pin.sym} 1000 30 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=C3
-model=cparasitic
-C=30f
-spiceprefix=X
-}
-T {out: 200 um to the pad side} 1130 -10 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1100 -30 0 1 {name=l37 lab=out}
-C {devices/lab_pin.sym} 1100 30 0 1 {name=l38 lab=vss}

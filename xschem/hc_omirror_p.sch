@@ -113,27 +113,3 @@ C {devices/lab_pin.sym} 720 -190 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 680 -160 0 0 {name=l30 lab=rng}
 C {devices/lab_pin.sym} 720 -130 0 1 {name=l31 lab=segment_gate}
 C {devices/lab_pin.sym} 720 -160 0 1 {name=l32 lab=vdd}
-T {wire loads} 1000 -260 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 -160 0 0 {name=C1
-model=cparasitic
-C=30f
-spiceprefix=X
-}
-T {dp: 200 um across the six devices} 1030 -170 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1000 -190 0 1 {name=l33 lab=dp}
-C {devices/lab_pin.sym} 1000 -130 0 1 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=C2
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1000 -30 0 1 {name=l35 lab=segment_gate}
-C {devices/lab_pin.sym} 1000 30 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=C3
-model=cparasitic
-C=30f
-spiceprefix=X
-}
-T {out: 200 um to the pad side} 1130 -10 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1100 -30 0 1 {name=l37 lab=out}
-C {devices/lab_pin.sym} 1100 30 0 1 {name=l38 lab=vss}

@@ -67,10 +67,10 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l14 lab=in}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l16 lab=vss}
 
-T {cascode bias diode: 1.5 V at 10 uA leaves 0.57 V on the mirror drains} 460 -20 0 0 0.2 0.2 {}
+T {cascode bias diode: W 1.2 um splits the headroom of M1 and M3 evenly, 0.15 V or more each at every corner} 460 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=M5
 l=4u
-w=1u
+w=1.2u
 ng=1
 m=1
 model=sg13_hv_nmos
