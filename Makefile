@@ -33,7 +33,7 @@ pytest:
 signoff: netlists array
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
-# the amplifier's design procedure; prints the tables of docs/amplifier.md
+# the amplifier's design procedure; prints the tables of doc/amplifier.md
 amplifier: netlists
 	$(PYTHON) -m helm.gmid --tradeoff --mismatch 30 --checks
 

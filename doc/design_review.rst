@@ -4,7 +4,7 @@ Design review
 The plan of helm-current was reviewed before any circuit existed, by reading and hand
 calculation, and again in a second round on the plan and the specification. Each finding below
 held for the plan. The plan was corrected for each, and no limit of the specification was eased.
-The run or test that shows each one closed is kept in ``docs/review.md``.
+The run or test that shows each one closed is kept in ``doc/review.md``.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +42,7 @@ The run or test that shows each one closed is kept in ``docs/review.md``.
      - high
      - zero-code budget re-split (units 0.7 %, sink 0.12 %, mirrors 0.3 %); both mirror nodes
        budgeted with slew; Iq tabulated against offset and settling.
-     - settle row at every corner; the Iq table in ``docs/amplifier.md``
+     - settle row at every corner; the Iq table in ``doc/amplifier.md``
    * - DR-5
      - Headroom checked only at quiescence: with cascoded output mirrors the PMOS side needs
        about 1.8 V where 1.5 to 1.7 V is left at ss_cold, codes 0 and 127.
@@ -73,7 +73,7 @@ The run or test that shows each one closed is kept in ``docs/review.md``.
      - low
      - those devices at L >= 0.6 um (NMOS) and 0.5 um (PMOS); the overstress stated in the
        datasheet.
-     - device list in ``docs/review.md``
+     - device list in ``doc/review.md``
    * - R2-1
      - The plan left out the specification's own measurement of LU.b and the wide-metal spacing
        rules. A drawn mirror with an N+ area 25 um from a substrate tie, or a wide Metal2 line

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {class-AB input pair, sized by the gm/ID procedure (docs/amplifier.md)} -400 -660 0 0 0.3 0.3 {}
+T {class-AB input pair, sized by the gm/ID procedure (doc/amplifier.md)} -400 -660 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -570 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -540 0 0 {name=p3 lab=in}

@@ -28,7 +28,7 @@ from the summing node above code 64 and sources it below.
 The net current into X is (code - 64) x 1 uA. The amplifier takes it at a low input resistance
 and copies it, inverted, to iout through output mirrors of gain 1 or 5. Its input pair is sized by
 the gm/ID method of "Design Considerations for Current Mode Amplifier in Deep Sub-micron CMOS
-Technology" (docs/amplifier.md).
+Technology" (doc/amplifier.md).
 
 ## Results
 
@@ -68,7 +68,7 @@ make test    # pytest of the measurements, then signoff run on every configurati
 ```
 
 `make amplifier` reruns the amplifier's design procedure and prints the tables of
-docs/amplifier.md. `.ci/run` installs what the tests use and calls `make test`.
+doc/amplifier.md. `.ci/run` installs what the tests use and calls `make test`.
 
 ## Sign-off
 
@@ -90,4 +90,4 @@ GNU make and patch.
 | helm/ | Python: measurements (measure.py), bench post-processing, gm/ID design procedure (gmid.py) |
 | signoff/ | helm_current.toml, the locked limits, and the pending list |
 | tests/ | pytest; cases/ own inputs, faults/ planted patches |
-| doc/, docs/ | design review table; amplifier, review, layout and design notes |
+| doc/ | design review table; amplifier, review, layout and design notes |

@@ -37,14 +37,14 @@ The output segments sit with their drains at mid-supply, while each diode sits a
 voltage (about 1 V). With equal widths the NMOS segments gained 0.44 % over their diode at Iq, and
 the PMOS segments 0.22 %. Only the difference reaches the zero-code output (Iq x (eps_p - eps_n)),
 so the NMOS segments are drawn 0.2 % narrower than their diode (59.87 um against 60 um). That
-brought eps_p - eps_n from -0.21 % to +0.004 % at tt (docs/amplifier.md, output mirror ratios).
+brought eps_p - eps_n from -0.21 % to +0.004 % at tt (doc/amplifier.md, output mirror ratios).
 
 ## One resistor under M4 moved X too far
 
 A single rppd resistor under M4 set the level of the bias branch, but a 5 % step of the amplifier's
 bias current then moved X by 29.3 mV at tt, over the 20 mV budget. The level is now set by a
 divider from vdd (70 k and 6.8 k), which holds gate_p through 6.3 k. X moves by 15.9 mV at tt and
-at most 17.7 mV at ss_hot (docs/amplifier.md, bias offset).
+at most 17.7 mV at ss_hot (doc/amplifier.md, bias offset).
 
 ## Less than 0.1 V of headroom at the hot corners
 
