@@ -1,13 +1,16 @@
 # helm-current build and test
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES   := hc_bias hc_cell hc_inv hc_sink hc_amp hc_omirror_p hc_omirror_n
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+DRAWN    := hc_amp hc_omirror_p hc_omirror_n
+LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists array test pytest signoff amplifier clean
+.PHONY: all netlists array layout rules test pytest signoff amplifier clean
 
 all: netlists array
 	signoff sim signoff/helm_current.toml transfer --corner tt
@@ -20,17 +23,29 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
 
+# the generated device cells of the three scripts share build/layout, so they run one at a time
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1
+	@test build/layout/$*.gds -nt $< || { cat build/layout/$*.log; echo "no layout for $*"; exit 1; }
+
+# own measurement of LU.b and the wide-metal spacing on every drawn block
+rules: layout
+	$(PYTHON) layout/rules.py $(LAYOUTS)
+
 array: spice/hc_array.spice
 
 spice/hc_array.spice: spice/gen_array.py
 	$(PYTHON) spice/gen_array.py >$@.tmp && mv $@.tmp $@
 
-test: netlists array pytest signoff
+test: netlists array layout pytest rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists array
+signoff: netlists array layout
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 # the amplifier's design procedure; prints the tables of doc/amplifier.md

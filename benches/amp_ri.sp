@@ -1,40 +1,43 @@
-amp_ri: input resistance of the class-AB current amplifier at zero input
+* helm-current amplifier input resistance at x, code 64, both ranges, small signal
+.include spice/hc_array.spice
+.include spice/helm_current.spice
+.include benches/environment.inc
 
-* supplies
-vdd vdd 0 {vdd}
-vss vss 0 0
-vmid vmid 0 {vmid}
+* code 64: only b6 high
+vdrive_b6 drive_b6 0 dc {vdd}
+vdrive_b5 drive_b5 0 dc 0
+vdrive_b4 drive_b4 0 dc 0
+vdrive_b3 drive_b3 0 dc 0
+vdrive_b2 drive_b2 0 dc 0
+vdrive_b1 drive_b1 0 dc 0
+vdrive_b0 drive_b0 0 dc 0
+vdrive_rng drive_rng 0 dc 0
 
-* bias current, a stand-in for hc_bias
-iba vdd iba 10u
-riba vdd iba 50meg
-ciba vdd iba 1p
+.csparam supply={vdd}
 
-* range pins, low range
-vrng rng_source 0 0
-rrng rng_source rng 1k
-vrngb rngb_source 0 {vdd}
-rrngb rngb_source rngb 1k
-
-* amplifier with its output mirrors
-xamp vdd vss x iba dp dn hc_amp
-xmirp vdd vss dp iout rng rngb hc_omirror_p
-xmirn vdd vss dn iout rng rngb hc_omirror_n
-
-* summing-node load
-vammeter iout iout_load 0
-* the same 100 ohm and 2 pF as the whole-circuit benches
-xrload iout_load vmid vss rsil w=2u l=27.56u
-xcload iout_load vss cap_cmim w=36.5u l=36.5u
-
-* test current at x, no dc
-itest 0 x dc 0 ac 1
+* test current into x, ac only
+itest 0 xdut.x dc 0 ac 1
 
 .control
-set num_threads=1
-op
-print v(x) v(dp) v(dn) i(vammeter)
-ac dec 10 100 10k
-meas ac ri_ohm find vm(x) at=1k
+save xdut.x
+let ri = vector(2)
+foreach range 0 1
+  let level = $range * supply
+  alter vdrive_rng dc = $&level
+  ac lin 1 1k 1k
+  let found = length(v(xdut.x))
+  if found = 0
+    echo "amp_ri: no small-signal solution in range $range"
+    quit 1
+  end
+  let resistance = mag(v(xdut.x))
+  let const.ri[$range] = resistance
+  echo "range $range: input resistance at code 64, $&resistance ohm"
+end
+setplot const
+let ri_ohm = ri[0]
+let ri_high_ohm = ri[1]
+print ri_ohm
+print ri_high_ohm
 .endc
 .end

@@ -13,7 +13,7 @@ C {devices/opin.sym} -400 -380 0 0 {name=p5 lab=vbpc}
 C {devices/opin.sym} -400 -350 0 0 {name=p6 lab=ibn}
 C {devices/opin.sym} -400 -320 0 0 {name=p7 lab=iba}
 
-T {ten unit devices, one per uA of iref} 40 -420 0 0 0.2 0.2 {}
+T {ten unit devices, one per uA of iref; m=10 on the kit device draws the mismatch of the whole area, since the kit divides its delvto and factuo sigma by sqrt(m W L)} 40 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M1
 l=6u
 w=4.8u
