@@ -10,7 +10,7 @@ PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists array layout rules test pytest signoff amplifier clean
+.PHONY: all netlists array layout rules plots test pytest signoff crossings amplifier clean
 
 all: netlists array
 	signoff sim signoff/helm_current.toml transfer --corner tt
@@ -35,6 +35,10 @@ build/layout/%.gds: layout/%.tcl
 rules: layout
 	$(PYTHON) layout/rules.py $(LAYOUTS)
 
+# pictures of the drawn blocks for the documents (committed in doc/plots)
+plots: layout
+	$(PYTHON) layout/plot.py doc/plots $(LAYOUTS)
+
 array: spice/hc_array.spice
 
 spice/hc_array.spice: spice/gen_array.py
@@ -47,6 +51,15 @@ pytest:
 
 signoff: netlists array layout
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
+
+# the whole circuit and the drawn core at the crossings beyond the locked corners; off CI,
+# recorded in doc/crossings.md
+JOBS ?= $(shell nproc)
+crossings: netlists array layout
+	@mkdir -p build/crossings
+	signoff sim crossings/helm_current.toml transfer settle -j $(JOBS) | tee build/crossings/whole.txt
+	signoff sim crossings/helm_current.toml oppoints --schematic -j $(JOBS) | tee build/crossings/oppoints.txt
+	signoff sim crossings/core.toml amp_block omirror_p omirror_n -j $(JOBS) | tee build/crossings/core.txt
 
 # the amplifier's design procedure; prints the tables of doc/amplifier.md
 amplifier: netlists
