@@ -82,4 +82,42 @@ The run or test that shows each one closed is kept in ``doc/review.md``.
      - a short script measures both rules, with the specification's figures, on the finished
        geometry of every drawn block, and ``make test`` fails on a violation or an unreadable
        layout.
-     - not built yet: no block is drawn; listed in ``signoff/pending``
+     - ``layout/rules.py`` on the GDS of the three drawn blocks in ``make test``, and its cases
+       in ``tests/test_rules.py``
+   * - R3-1
+     - A model-moving fault of one array group one unit short makes a 0 LSB step at code 64, so
+       any linear model, fitted or taken from blocks, misses it by 0.5 LSB somewhere: the fault
+       cannot tell the two apart.
+     - medium
+     - the fault is a slip that a fit to the whole curve would absorb (a pure offset or gain, such
+       as the replica one unit short), and no parameter bench holds the array or the replica.
+     - the model bench and its planted fault (not built yet; listed in ``signoff/pending``)
+   * - R3-2
+     - At about 90 s a range, the sweeps of the model bench, its fault, the drawn core and its
+       extracted netlists push CI from 15 to 21 minutes to 30 to 37.
+     - medium
+     - a 128-code sweep of 20 s a range or less at all four corners before the model, or
+       recorded attempts that say why not; the CI budget taken from measured times.
+     - sweep times at four corners and CI's time in ``doc/review.md`` (DR-7); the attempts in
+       ``doc/design-notes.md``
+   * - R3-3
+     - One configuration cannot hold the mismatch rows on the schematic and the ratio rows on the
+       extracted amplifier, and a second one would run the 30 samples again.
+     - medium
+     - one models configuration with the drawn cells extracted (capacitance only, so the DC
+       figures stay where the drawn sizes equal the schematic's); each extracted finger draws its
+       own mismatch, as on silicon.
+     - the mismatch rows before and after the layout keys, in ``doc/review.md``
+   * - R3-4
+     - Drawn with equal fingers, the NMOS segments lose their 0.2 % trim and LVS still matches,
+       since it compares sizes within 1 %; eps_n rises from 0.24 % to 0.44 % at tt.
+     - medium
+     - the segment fingers drawn 0.2 % narrower; a row on the drawn ratio itself (``trim_n``,
+       both drains at the diode's level) that fails a lost trim at every corner.
+     - rows eps_n and trim_n in ``signoff/core.toml``; the planted fault ``lost_segment_trim``
+   * - R3-5
+     - Removing the estimated loads from the drawn cells also removes the wires between them
+       (50 fF on X, 30 fF on dp, dn and iout), which no extraction of one cell sees.
+     - low
+     - those four loads move to the hand-written top level as cap_cpara.
+     - ``spice/helm_current.spice``

@@ -37,7 +37,7 @@ X_LEVEL = {"tt": 1.35, "ss_cold": 1.44, "ff_hot": 1.26}
 
 # mirrors, bias copy and level divider: set from the headroom lines, not by the procedure
 FIXED = dict(m5=(60e-6, 3e-6), m7=(60e-6, 10e-6), m10=(4e-6, 4e-6), m11=(4e-6, 4e-6),
-             m12=(13e-6, 1e-6), rw=0.5e-6, rup=135e-6, rdown=12.8e-6)
+             m12=(13e-6, 1e-6), rw=0.5e-6, rup=135e-6, rdown=13.85e-6)
 IBA = 10e-6
 IQ_DESIGN = 33.5e-6
 SWEEP_WIDTH = 10e-6

@@ -32,39 +32,60 @@ Technology" (doc/amplifier.md).
 
 ## Results
 
-Every figure below is from the schematic: first-cut transistors with estimated wire loads, the
-amplifier not yet drawn. "corners" is `signoff sim signoff/helm_current.toml transfer settle -j 8`
-at tt, ss_cold, ss_hot and ff_hot. "tt" is `signoff sim signoff/helm_current.toml BENCH --corner
-tt`. "oppoints" is `signoff sim signoff/helm_current.toml oppoints` at the four corners. "mismatch" is the 30-sample run at tt inside `signoff run signoff/helm_current.toml`. The
-specification's limit is in the last column.
+The amplifier hc_amp and both output mirrors are drawn; their extracted netlists (capacitance
+only) stand in for the schematics in every run below, while the unit array, the replica, the sink,
+the bias and the inverters stay schematic. The Source column says which: "extracted core" is the
+whole circuit with the drawn cells extracted, "schematic" the whole circuit from the schematics
+alone.
 
-| Figure | Value | Run | Limit |
-|---|---|---|---|
-| Output error at codes 0, 64, 127, tt | 0.56 % of full scale | tt | 3 % |
-| Output error, worst corner | 0.70 % (ff_hot) | corners | 6 % |
-| Range ratio, high over low span | 4.9992 to 4.9995 | corners | 4.85 to 5.15 |
-| Halves agreement, low range | -0.080 to -0.066 % | corners | +-1 % |
-| Halves agreement, high range | -0.081 to -0.064 % | corners | +-1 % |
-| Settling, 0 -> 127, high range, to 0.5 LSB | 218 to 277 ns (worst ss_hot) | corners | 500 ns |
-| Settling, 127 -> 0 (not a row) | 373 to 431 ns | corners | none |
-| Power, tt, 3.3 V, 27 C, code 64, high range | 1.69 mW | tt | 2.6 mW |
-| Amplifier input resistance, tt | 1711 ohm | tt | 2000 ohm |
-| Zero-code output, mean -/+ 3 sigma, low range | -0.49 to +0.41 LSB | mismatch | +-1 LSB |
-| Zero-code output, mean -/+ 3 sigma, high range | -0.44 to +0.37 LSB | mismatch | +-1 LSB |
-| Worst DNL, 30 samples, low and high range | 0.112 and 0.112 LSB | mismatch | 0.5 LSB |
-| Worst endpoint INL, low range, 30 samples | 0.116 LSB | mismatch | 1 LSB (stretch 0.5) |
-| Smallest Vds - Vdsat, codes 0, 64, 127, high range | 0.142 V (ss_cold), 0.141 V (tt), 0.092 V (ff_hot), 0.073 V (ss_hot) | oppoints | 0.1 V (the plan's budget, not a row) |
-| Model against transistors | not built yet | none | 0.3 LSB |
+The runs are:
 
-The rows for range ratio and halves agreement are to be judged with the amplifier extracted. Until
-hc_amp and its mirrors are drawn they are judged on the schematic, and the item stands in
-`signoff/pending`. The layout, the Verilog-A model and the datasheet are not built yet.
+- signoff: `signoff run signoff/helm_current.toml`, whole, on the commit that added the drawn core
+  (every row at tt, ss_cold, ss_hot and ff_hot; the 30 mismatch samples at tt).
+- schematic mismatch: the same 30 samples with the layout keys removed
+  (`signoff sim` of a copy of the configuration without its `[[cell]]` entries).
+- core: `signoff run signoff/core.toml`, each drawn block alone, extracted.
+- oppoints: `signoff sim signoff/helm_current.toml oppoints --schematic` at the four corners.
+- crossings: `make crossings`, recorded in doc/crossings.md.
+
+| Figure | Value | Source | Run | Limit |
+|---|---|---|---|---|
+| Output error at codes 0, 64, 127, tt | 0.56 % of full scale | extracted core | signoff | 3 % |
+| Output error, worst corner | 0.70 % (ff_hot) | extracted core | signoff | 6 % |
+| Range ratio, high over low span | 4.9991 to 4.9993 | extracted core | signoff | 4.85 to 5.15 |
+| Halves agreement, low range | -0.081 to -0.068 % | extracted core | signoff | +-1 % |
+| Halves agreement, high range | -0.079 to -0.063 % | extracted core | signoff | +-1 % |
+| Settling, 0 -> 127, high range, to 0.5 LSB | 226 to 288 ns (worst ss_hot) | extracted core | signoff | 500 ns |
+| Settling, 127 -> 0 (stretch row of the project) | 392 to 454 ns (worst ss_hot) | extracted core | signoff | 500 ns |
+| Power, tt, 3.3 V, 27 C, code 64, high range | 1.69 mW | extracted core | signoff | 2.6 mW |
+| Amplifier input resistance at X, code 64, tt | 1706 ohm in both ranges | extracted core | signoff | 2000 ohm |
+| Zero-code output, mean -/+ 3 sigma, low range | -0.42 to +0.43 LSB | extracted core | signoff | +-1 LSB (stretch +-0.5) |
+| Zero-code output, mean -/+ 3 sigma, high range | -0.35 to +0.35 LSB | extracted core | signoff | +-1 LSB (stretch +-0.5) |
+| Worst DNL, 30 samples, low and high range | 0.112 and 0.112 LSB | extracted core | signoff | 0.5 LSB |
+| Worst endpoint INL, low range, 30 samples | 0.109 LSB | extracted core | signoff | 1 LSB (stretch 0.5) |
+| Zero-code output, low range, before the layout keys | -0.49 to +0.41 LSB | schematic | schematic mismatch | +-1 LSB |
+| Zero-code output, high range, before the layout keys | -0.43 to +0.37 LSB | schematic | schematic mismatch | +-1 LSB |
+| Worst DNL and INL (low), before the layout keys | 0.112 and 0.115 LSB | schematic | schematic mismatch | 0.5 and 1 LSB |
+| Shift of X for a 5 % step of iba, amplifier alone | 16.2 to 18.4 mV | extracted hc_amp | core | 20 mV (own row) |
+| PMOS segments against diode at Iq | 0.144 to 0.307 % | extracted hc_omirror_p | core | 0.044 to 0.408 % (own row) |
+| NMOS segments against diode at Iq | 0.102 to 0.333 % | extracted hc_omirror_n | core | 0.05 to 0.39 % (own row) |
+| NMOS drawn trim, drains at the diode's level | -0.204 % at every corner | extracted hc_omirror_n | core | -0.3 to -0.1 % (own row) |
+| Smallest Vds - Vdsat, codes 0, 64, 127, both ranges | 0.108 V (ss_hot), 0.109 V (ss_cold), 0.129 V (ff_hot), 0.171 V (tt) | schematic | oppoints | 0.1 V (the plan's budget, not a row) |
+| Model against transistors | not built yet | none | none | 0.3 LSB |
+
+The mismatch rows ran on the extracted core, where each drawn finger draws its own mismatch, as on
+silicon. Every row also holds at the eight crossings beyond the locked corners (doc/crossings.md);
+there the smallest Vds - Vdsat falls to 0.034 V (hc_amp M3 at sf_hot), still in saturation. The
+Verilog-A model and the datasheet are not built yet.
 
 ## Commands
 
 ```
-make         # netlists of the leaf schematics, the generated array, and the transfer bench at tt
-make test    # pytest of the measurements, then signoff run on every configuration in signoff/
+make            # netlists of the leaf schematics, the generated array, and the transfer bench at tt
+make layout     # the drawn core: build/layout/hc_amp, hc_omirror_p and hc_omirror_n (.mag, .gds)
+make test       # pytest, the own rule check of the layouts, then signoff run on every configuration in signoff/
+make crossings  # the whole circuit and the drawn core at the crossings beyond the locked corners
+make plots      # the layout pictures in doc/plots
 ```
 
 `make amplifier` reruns the amplifier's design procedure and prints the tables of
@@ -77,17 +98,20 @@ not part of this repository. `make test` runs `signoff run` on each configuratio
 The last line of its output decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is listed in `signoff/pending`, which `.ci/run` prints, and is not a sign-off.
 
-Tools used: ngspice, xschem, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy and pytest,
-GNU make and patch.
+Tools used: ngspice, xschem, Magic, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy,
+pytest and the klayout module, GNU make and patch. signoff itself runs KLayout and Netgen for DRC
+and LVS.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics, one block a file |
+| layout/ | Magic Tcl scripts of the drawn blocks, the own rule check (rules.py) and the picture script |
 | spice/ | helm_current.spice (hand-written top level), hc_array.spice and its generator gen_array.py |
 | benches/ | ngspice decks of the benches |
 | helm/ | Python: measurements (measure.py), bench post-processing, gm/ID design procedure (gmid.py) |
-| signoff/ | helm_current.toml, the locked limits, and the pending list |
+| signoff/ | helm_current.toml (every row, whole circuit), core.toml (the drawn blocks), the locked limits, the pending list |
+| crossings/ | the corners beyond the locked four and the configurations that add them (off CI) |
 | tests/ | pytest; cases/ own inputs, faults/ planted patches |
-| doc/ | design review table; amplifier, review, layout and design notes |
+| doc/ | design review table; amplifier, review, layout, crossings and design notes; plots/ |

@@ -20,9 +20,10 @@ drain or source path.
 The gates of M1 and M3 come from the bias branch M9, M2, M4. M2 and M4 are copies of M1 and M3 in
 one series branch, fed by the single PMOS source M9, so no difference of two bias currents can reach
 the midpoint. The level of the branch is set at gate_p, the drain of M4, by an rppd divider
-(70 k to vdd, 6.8 k to vss). The divider holds gate_p through 6.3 k instead of the 14.7 k that a
-single resistor would need for the same level. A 5 % step of iba then moves X by 15.9 mV at tt
-instead of 29.3 mV (27 mV at ss_cold), both from operating points of the script's amplifier deck.
+(70 k to vdd, 7.2 k to vss at tt). The divider holds gate_p through 6.5 k instead of the 15 k
+that a single resistor would need for the same level. A 5 % step of iba then moves X by 16.8 mV at
+tt instead of about 29 mV, from operating points of the script's amplifier deck. R2 sets X where
+M1 at ss_cold (code 0) and M3 at ss_hot (code 127) keep equal headroom (doc/design-notes.md).
 M3 and M4 each sit in their own n-well tied to their source. M1 and M2 have their bulk at vss, so
 the sizing uses the NMOS tables at the real back-gate bias (Vsb equal to X).
 
@@ -43,10 +44,10 @@ M9 is 3.36 x M12, which sets Iq. The ratio was re-centred by the procedure below
 | M9 | hc_amp | 43.7 / 1 | bias branch source, 3.36 x M12; short L for headroom at ss_cold |
 | M10, M11 | hc_amp | 4 / 4 | iba diode and its 1:1 copy |
 | M12 | hc_amp | 13 / 1 | 10 uA PMOS diode at gm/ID 8 |
-| R1, R2 | hc_amp | rppd 0.5 / 135, 0.5 / 12.8 | level divider at gate_p, 70 k and 6.8 k |
+| R1, R2 | hc_amp | rppd 0.5 / 135, 0.5 / 13.85 | level divider at gate_p, 70 k and 7.2 k; R2 balances the headroom of M1 and M3 |
 | M5, M6A-E | hc_omirror_p | 60 / 3 | 180 um2 for 0.3 % ratio sigma, Vsg 1.24 V at 74 uA at ss_cold |
 | M7 | hc_omirror_n | 60 / 10 | 600 um2 for 0.3 % ratio sigma, long L against DIBL |
-| M8A-E | hc_omirror_n | 59.87 / 10 | 0.2 % narrower than M7, which cancels the segments' DIBL gain at tt |
+| M8A-E | hc_omirror_n | 59.88 / 10 | 0.2 % narrower than M7 (four fingers of 14.97 um against 15 um), which cancels the segments' DIBL gain at tt |
 | M13, M14 | hc_omirror_p | 4 / 0.5, 1 / 0.5 | range pass switch and pull-up, rail-to-rail gates |
 | M15, M16 | hc_omirror_n | 4 / 0.6, 1 / 0.6 | range pass switch and pull-down, rail-to-rail gates |
 
@@ -54,10 +55,12 @@ The segments sit with their drains at vdd/2 while the diodes sit at their own Vg
 the segments gain a little from drain-induced barrier lowering. The PMOS segments gain +0.22 % at
 Iq, and NMOS segments of the diode's own width gain +0.44 %. Only the difference of the two reaches
 the zero-code output (as Iq x (eps_p - eps_n)), so the NMOS segments are drawn 0.2 % narrower
-than their diode. That brings eps_p - eps_n from -0.21 % to +0.004 % at tt (step 6).
+than their diode. That brings eps_p - eps_n from -0.21 % to -0.013 % at tt (step 6).
 
-Estimated wire loads (cap_cpara) are 50 fF on X (300 um of Metal2 to the array), 10 fF on each
-bias node, 30 fF on dp, dn and each mirror's output, and 20 fF on each segment gate node.
+The three cells are drawn (doc/layout.md), and their extracted capacitance replaces the estimated
+wire loads they carried as schematics. The wires between cells, which no extraction of one cell
+sees, keep their estimates as cap_cpara in spice/helm_current.spice: 50 fF on X (300 um of Metal2
+to the array) and 30 fF on dp, dn and iout.
 
 ## Design procedure
 
@@ -201,30 +204,32 @@ W3 = 44.22 um (drawn 44.2 um), Vsg 0.853 V, gm/W 6.05 uS/um, ID/W 0.756 uA/um
 
 ### Step 4: operating point and re-centring
 
-The first operating point puts gm1 at 266.4 uS and gm3 0.44 % low. Sweeping M9/M12 (Iq)
+The first operating point puts gm1 at 266.0 uS and gm3 0.31 % low. Sweeping M9/M12 (Iq)
 re-centres gm1 on 267 uS, and sweeping W3 = W4 then brings gm3 onto gm1. The two sweeps and the
 iterations are shown below, in the form of the paper's Table 1.
 
 | M9/M12 | 2.838 | 3.005 | 3.172 | 3.338 | 3.505 | 3.672 | 3.839 |
 |---|---|---|---|---|---|---|---|
-| gm1 (uS) | 242.9 | 251.0 | 258.8 | 266.4 | 273.8 | 281.0 | 288.1 |
+| gm1 (uS) | 242.6 | 250.6 | 258.4 | 266.0 | 273.3 | 280.5 | 287.5 |
 
 | W3 (um) | 39.78 | 40.88 | 41.99 | 43.09 | 44.20 | 45.30 | 46.41 | 47.52 | 48.62 |
 |---|---|---|---|---|---|---|---|---|---|
-| gm3 - gm1 (uS) | -12.58 | -9.66 | -6.77 | -3.96 | -1.17 | +1.57 | +4.24 | +6.89 | +9.48 |
+| gm3 - gm1 (uS) | -12.24 | -9.32 | -6.43 | -3.61 | -0.82 | +1.92 | +4.59 | +7.25 | +9.83 |
 
 | iteration | Id1 (uA) | gm1 (uS) | Id3 (uA) | gm3 (uS) | Id2 (uA) | gm2 (uS) | Id4 (uA) | gm4 (uS) | X (V) | Ri est. (ohm) | gm3/gm1 - 1 (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| I: widths from the tables | 33.3 | 266.4 | 33.3 | 265.2 | 33.7 | 268.9 | 33.7 | 268.5 | 1.348 | 1717 | -0.44 |
-| II: Iq re-centred on gm1 | 33.5 | 267.4 | 33.5 | 266.3 | 33.9 | 270.0 | 33.9 | 269.5 | 1.350 | 1711 | -0.44 |
-| III: W3 re-centred on gm3 = gm1 | 33.5 | 267.4 | 33.5 | 267.5 | 33.9 | 270.0 | 33.9 | 270.8 | 1.349 | 1707 | +0.03 |
+| I: widths from the tables | 33.2 | 266.0 | 33.2 | 265.2 | 33.7 | 268.8 | 33.7 | 268.4 | 1.384 | 1720 | -0.31 |
+| II: Iq re-centred on gm1 | 33.5 | 267.4 | 33.5 | 266.5 | 34.0 | 270.3 | 34.0 | 269.8 | 1.387 | 1711 | -0.31 |
+| III: W3 re-centred on gm3 = gm1 | 33.5 | 267.4 | 33.5 | 267.3 | 34.0 | 270.3 | 34.0 | 270.6 | 1.386 | 1709 | -0.03 |
 
-Final sizes (W/L): m5 60.0/3 um, m7 60.0/10 um, m10 4.0/4 um, m11 4.0/4 um, m12 13.0/1 um, m1 12.0/1 um, m2 12.0/1 um, m3 44.7/1 um, m4 44.7/1 um, m9 43.7/1 um
+Final sizes (W/L) from this run: m5 60.0/3 um, m7 60.0/10 um, m10 4.0/4 um, m11 4.0/4 um, m12 13.0/1 um, m1 12.0/1 um, m2 12.0/1 um, m3 44.5/1 um, m4 44.5/1 um, m9 43.8/1 um
 
-The result meets the budget at tt: gm1 and gm3 agree within 0.03 %, and Iq is 33.5 uA.
-The amp_ri bench (`signoff sim signoff/helm_current.toml amp_ri --corner tt`, on the schematic)
-measures Ri = 1711 ohm at tt against the specification's 2 kohm. The same bench gives
-1611 ohm at ss_cold, 1988 ohm at ss_hot and 1821 ohm at ff_hot. Only tt is a row.
+The result meets the budget at tt: gm1 and gm3 agree within 0.03 %, and Iq is 33.5 uA. The
+drawn sizes (M3 and M4 44.7 um, M9 43.7 um) come from the same procedure run with the earlier
+divider (R2 = 12.8 um); at the present divider this run would take 44.5 um and 43.8 um, and the
+W3 sweep above puts the drawn 44.7 um 0.16 % above gm1, well inside the 2 % budget. The amp_ri
+bench (whole circuit, drawn core extracted, code 64) measures 1706 ohm at tt in both ranges against
+the specification's 2 kohm (`signoff run signoff/helm_current.toml`).
 
 ### Rerun at ss_cold and ff_hot
 
@@ -323,11 +328,11 @@ The final sizes at each corner:
 
 | corner | Id1 (uA) | gm1 (uS) | Id3 (uA) | gm3 (uS) | Id2 (uA) | gm2 (uS) | Id4 (uA) | gm4 (uS) | X (V) | Ri est. (ohm) | gm3/gm1 - 1 (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 33.5 | 267.4 | 33.5 | 267.5 | 33.9 | 270.0 | 33.9 | 270.8 | 1.349 | 1707 | +0.03 |
-| ss_cold | 31.9 | 277.7 | 31.9 | 293.0 | 33.4 | 288.7 | 33.4 | 302.1 | 1.434 | 1605 | +5.51 |
-| ff_hot | 34.6 | 254.0 | 34.6 | 247.6 | 34.3 | 252.0 | 34.3 | 247.7 | 1.259 | 1818 | -2.52 |
+| tt | 33.5 | 267.4 | 33.5 | 267.3 | 34.0 | 270.3 | 34.0 | 270.6 | 1.386 | 1709 | -0.03 |
+| ss_cold | 31.7 | 276.5 | 31.7 | 292.0 | 33.4 | 288.6 | 33.4 | 301.4 | 1.469 | 1612 | +5.60 |
+| ff_hot | 34.6 | 254.1 | 34.6 | 247.6 | 34.3 | 252.3 | 34.3 | 247.5 | 1.297 | 1818 | -2.55 |
 
-At ss_cold gm3 runs 5.5 % above gm1 and at ff_hot 2.5 % below, because the NMOS and PMOS move
+At ss_cold gm3 runs 5.6 % above gm1 and at ff_hot 2.6 % below, because the NMOS and PMOS move
 apart with process and temperature. The halves of the transfer feel this only weakly (the stage
 below shows halves agreeing within 0.16 % at every corner).
 
@@ -344,10 +349,10 @@ alone and not the settle row, which runs on the whole circuit.
 
 | iba (uA) | Iq (uA) | sp (%) | sn (%) | zero-code sigma, low (LSB) | settle_ns tt | settle_ns ss_hot |
 |---|---|---|---|---|---|---|
-| 9.0 | 30.3 | 0.275 | 0.239 | 0.110 | 245 | 288 |
-| 10.0 | 33.5 | 0.263 | 0.230 | 0.117 | 235 | 278 |
-| 12.0 | 39.8 | 0.243 | 0.214 | 0.129 | 220 | 263 |
-| 15.0 | 49.2 | 0.221 | 0.197 | 0.146 | 205 | 251 |
+| 9.0 | 30.3 | 0.275 | 0.239 | 0.110 | 243 | 286 |
+| 10.0 | 33.5 | 0.263 | 0.230 | 0.117 | 233 | 276 |
+| 12.0 | 39.8 | 0.243 | 0.214 | 0.129 | 219 | 262 |
+| 15.0 | 49.1 | 0.221 | 0.197 | 0.145 | 204 | 252 |
 
 Iq = 33.5 uA sits in the middle of the table. A mismatch run of the two mirrors at tt
 (mos_tt_mismatch, seeds 1 to 30, one segment or all five against the diode, drains at vdd/2)
@@ -355,16 +360,17 @@ checks the estimate:
 
 | gain | samples | P mean ratio | P sigma (%) | N mean ratio | N sigma (%) |
 |---|---|---|---|---|---|
-| 1 | 30 | 1.00188 | 0.289 | 1.00219 | 0.290 |
-| 5 | 30 | 1.00198 | 0.246 | 1.00216 | 0.190 |
+| 1 | 30 | 1.00188 | 0.289 | 1.00236 | 0.290 |
+| 5 | 30 | 1.00198 | 0.246 | 1.00232 | 0.191 |
 
 Both mirrors meet the 0.3 % budget for one segment against its diode, the NMOS mirror only just.
 With the sigmas from the mismatch run, the amplifier adds 33.5 uA x 0.41 % = 0.14 LSB (one
 sigma) to the zero-code output of the low range.
 
-In the same stage deck the reverse step (127 -> 0) settles in 378 ns at tt, 430 ns at ss_hot,
-372 ns at ss_cold and 400 ns at ff_hot, because there the NMOS node dn is the one that falls to
-the minimum current. The 0 -> 127 step takes 235, 278, 218 and 256 ns at the same corners.
+On the whole circuit with the drawn core extracted, the 0 -> 127 step settles in 226 to 288 ns
+and the reverse step (127 -> 0) in 392 to 454 ns over the four corners (`signoff run
+signoff/helm_current.toml`); the reverse step is slower because there the NMOS node dn is the one
+that falls to the minimum current.
 
 ## Output mirror ratios
 
@@ -373,29 +379,29 @@ held at vdd/2 (step 6). eps is the ratio less one.
 
 | corner | current (uA) | eps_p (%) | eps_n (%) | eps_p - eps_n (%) |
 |---|---|---|---|---|
-| tt | 14 | +0.281 | +0.470 | -0.189 |
-| tt | 33.5 | +0.224 | +0.220 | +0.004 |
-| tt | 80 | +0.152 | +0.020 | +0.132 |
+| tt | 14 | +0.281 | +0.487 | -0.206 |
+| tt | 33.5 | +0.224 | +0.237 | -0.013 |
+| tt | 80 | +0.152 | +0.037 | +0.115 |
 | tt | change 14 to 80 | -0.129 | -0.450 |  |
-| ss_cold | 14 | +0.192 | +0.335 | -0.143 |
-| ss_cold | 33.5 | +0.144 | +0.113 | +0.031 |
-| ss_cold | 80 | +0.081 | -0.058 | +0.139 |
+| ss_cold | 14 | +0.192 | +0.352 | -0.160 |
+| ss_cold | 33.5 | +0.144 | +0.130 | +0.015 |
+| ss_cold | 80 | +0.081 | -0.041 | +0.123 |
 | ss_cold | change 14 to 80 | -0.111 | -0.393 |  |
-| ss_hot | 14 | +0.237 | +0.290 | -0.054 |
-| ss_hot | 33.5 | +0.173 | +0.084 | +0.088 |
-| ss_hot | 80 | +0.089 | -0.083 | +0.172 |
+| ss_hot | 14 | +0.237 | +0.307 | -0.071 |
+| ss_hot | 33.5 | +0.173 | +0.101 | +0.072 |
+| ss_hot | 80 | +0.089 | -0.066 | +0.155 |
 | ss_hot | change 14 to 80 | -0.147 | -0.373 |  |
-| ff_hot | 14 | +0.376 | +0.585 | -0.210 |
-| ff_hot | 33.5 | +0.308 | +0.312 | -0.004 |
-| ff_hot | 80 | +0.226 | +0.087 | +0.139 |
+| ff_hot | 14 | +0.376 | +0.602 | -0.227 |
+| ff_hot | 33.5 | +0.308 | +0.329 | -0.020 |
+| ff_hot | 80 | +0.226 | +0.104 | +0.122 |
 | ff_hot | change 14 to 80 | -0.149 | -0.498 |  |
 
-eps_p is within 0.004 % of eps_n at tt at Iq (budget 0.25 %). The PMOS ratio changes by 0.13 %
+eps_p is within 0.013 % of eps_n at tt at Iq (budget 0.25 %). The PMOS ratio changes by 0.13 %
 from 14 to 80 uA (budget 0.2 %). The NMOS ratio changes by 0.45 % at tt and up to 0.50 % at
 ff_hot, over the 0.2 % budget. Its diode's Vgs moves by about 0.3 V over that range while the
 segment's drain stays at vdd/2. In the class-AB stage the large current of a half always flows
 in the mirror that conducts it, so this change bends the transfer only a little. An operating-point
-run of the whole stage (ideal input currents at codes 0, 64 and 127) gives a mid-scale bow of
+run of the whole stage (ideal input currents at codes 0, 64 and 127, with the earlier divider) gave a mid-scale bow of
 +0.024 LSB at tt and at most +0.025 LSB at the four corners, with the halves agreeing within
 0.16 %. A cascoded NMOS mirror would close the budget, but it needs a cascode bias that
 hc_omirror_n has no port for, and its headroom at ss_cold has not been checked.
@@ -406,10 +412,10 @@ X moves with iba changed by 5 %, at zero input (step 6). The budget is 20 mV.
 
 | corner | X (V) | iba +5 % (mV) | iba -5 % (mV) |
 |---|---|---|---|
-| tt | 1.3505 | +15.9 | -16.1 |
-| ss_cold | 1.4355 | +15.3 | -15.7 |
-| ss_hot | 1.3475 | +17.3 | -17.7 |
-| ff_hot | 1.2611 | +15.7 | -15.9 |
+| tt | 1.3861 | +16.6 | -16.8 |
+| ss_cold | 1.4694 | +15.6 | -16.1 |
+| ss_hot | 1.3821 | +17.9 | -18.3 |
+| ff_hot | 1.2975 | +16.4 | -16.6 |
 
 ## Headroom at ss_cold
 
@@ -422,59 +428,61 @@ Low range (rng = 0):
 
 | code | X (V) | dp (V) | dn (V) | I_out (uA) |
 |---|---|---|---|---|
-| 0 | 1.336 | 1.759 | 0.846 | -64.02 |
-| 64 | 1.436 | 1.923 | 0.993 | -0.01 |
-| 127 | 1.540 | 2.088 | 1.142 | +62.95 |
+| 0 | 1.369 | 1.760 | 0.843 | -64.02 |
+| 64 | 1.469 | 1.924 | 0.992 | -0.00 |
+| 127 | 1.574 | 2.089 | 1.142 | +62.97 |
 
 | device | code 0: Id (uA) | Vgs | Vds | Vdsat | Vds - Vdsat | code 64: Id (uA) | Vgs | Vds | Vdsat | Vds - Vdsat | code 127: Id (uA) | Vgs | Vds | Vdsat | Vds - Vdsat |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | xamp.xm10 | 10.0 | 1.118 | 1.118 | 0.338 | +0.780 | 10.0 | 1.118 | 1.118 | 0.338 | +0.780 | 10.0 | 1.118 | 1.118 | 0.338 | +0.780 |
 | xamp.xm11 | 10.1 | 1.118 | 2.041 | 0.338 | +1.703 | 10.1 | 1.118 | 2.041 | 0.338 | +1.703 | 10.1 | 1.118 | 2.041 | 0.338 | +1.703 |
 | xamp.xm12 | 10.1 | 0.959 | 0.959 | 0.163 | +0.796 | 10.1 | 0.959 | 0.959 | 0.163 | +0.796 | 10.1 | 0.959 | 0.959 | 0.163 | +0.796 |
-| xamp.xm9 | 33.5 | 0.959 | 0.316 | 0.163 | +0.153 | 33.5 | 0.959 | 0.316 | 0.163 | +0.153 | 33.5 | 0.959 | 0.316 | 0.163 | +0.153 |
-| xamp.xm2 | 33.5 | 1.245 | 1.245 | 0.203 | +1.041 | 33.5 | 1.245 | 1.245 | 0.203 | +1.041 | 33.5 | 1.245 | 1.245 | 0.203 | +1.041 |
-| xamp.xm4 | 33.5 | 0.954 | 0.954 | 0.161 | +0.793 | 33.5 | 0.954 | 0.954 | 0.161 | +0.793 | 33.5 | 0.954 | 0.954 | 0.161 | +0.793 |
-| xamp.xm1 | 74.2 | 1.348 | 0.423 | 0.280 | +0.143 | 32.0 | 1.249 | 0.488 | 0.203 | +0.285 | 7.9 | 1.145 | 0.549 | 0.129 | +0.419 |
-| xamp.xm3 | 10.2 | 0.851 | 0.491 | 0.115 | +0.376 | 32.0 | 0.950 | 0.443 | 0.159 | +0.284 | 70.9 | 1.055 | 0.398 | 0.213 | +0.185 |
-| xmirp.xm5 | 74.2 | 1.241 | 1.241 | 0.307 | +0.934 | 32.0 | 1.077 | 1.077 | 0.216 | +0.861 | 7.9 | 0.912 | 0.912 | 0.133 | +0.778 |
-| xmirp.xm6a | 74.3 | 1.241 | 1.494 | 0.307 | +1.187 | 32.0 | 1.077 | 1.500 | 0.216 | +1.284 | 7.9 | 0.912 | 1.506 | 0.133 | +1.372 |
-| xmirn.xm7 | 10.2 | 0.846 | 0.846 | 0.177 | +0.669 | 32.0 | 0.993 | 0.993 | 0.264 | +0.728 | 70.9 | 1.142 | 1.142 | 0.359 | +0.783 |
-| xmirn.xm8a | 10.3 | 0.846 | 1.506 | 0.177 | +1.329 | 32.0 | 0.993 | 1.500 | 0.264 | +1.236 | 70.8 | 1.142 | 1.494 | 0.359 | +1.136 |
+| xamp.xm9 | 33.4 | 0.959 | 0.275 | 0.163 | +0.112 | 33.4 | 0.959 | 0.275 | 0.163 | +0.112 | 33.4 | 0.959 | 0.275 | 0.163 | +0.112 |
+| xamp.xm2 | 33.4 | 1.251 | 1.251 | 0.203 | +1.047 | 33.4 | 1.251 | 1.251 | 0.203 | +1.047 | 33.4 | 1.251 | 1.251 | 0.203 | +1.047 |
+| xamp.xm4 | 33.4 | 0.954 | 0.954 | 0.161 | +0.793 | 33.4 | 0.954 | 0.954 | 0.161 | +0.793 | 33.4 | 0.954 | 0.954 | 0.161 | +0.793 |
+| xamp.xm1 | 74.0 | 1.355 | 0.390 | 0.280 | +0.110 | 31.8 | 1.255 | 0.455 | 0.203 | +0.252 | 7.8 | 1.151 | 0.515 | 0.129 | +0.386 |
+| xamp.xm3 | 10.0 | 0.849 | 0.526 | 0.114 | +0.412 | 31.8 | 0.950 | 0.477 | 0.159 | +0.319 | 70.8 | 1.054 | 0.432 | 0.213 | +0.220 |
+| xmirp.xm5 | 74.0 | 1.240 | 1.240 | 0.307 | +0.933 | 31.8 | 1.076 | 1.076 | 0.215 | +0.861 | 7.8 | 0.911 | 0.911 | 0.133 | +0.778 |
+| xmirp.xm6a | 74.1 | 1.240 | 1.494 | 0.307 | +1.187 | 31.8 | 1.076 | 1.500 | 0.215 | +1.285 | 7.8 | 0.911 | 1.506 | 0.133 | +1.373 |
+| xmirn.xm7 | 10.0 | 0.843 | 0.843 | 0.176 | +0.668 | 31.8 | 0.992 | 0.992 | 0.264 | +0.728 | 70.8 | 1.142 | 1.142 | 0.358 | +0.783 |
+| xmirn.xm8a | 10.0 | 0.843 | 1.506 | 0.176 | +1.330 | 31.8 | 0.992 | 1.500 | 0.264 | +1.236 | 70.8 | 1.142 | 1.494 | 0.359 | +1.136 |
 
 High range (rng = 1):
 
 | code | X (V) | dp (V) | dn (V) | I_out (uA) |
 |---|---|---|---|---|
-| 0 | 1.336 | 1.759 | 0.846 | -320.06 |
-| 64 | 1.436 | 1.923 | 0.993 | -0.04 |
-| 127 | 1.540 | 2.088 | 1.142 | +314.74 |
+| 0 | 1.369 | 1.760 | 0.843 | -320.06 |
+| 64 | 1.469 | 1.924 | 0.992 | -0.01 |
+| 127 | 1.574 | 2.089 | 1.142 | +314.80 |
 
 | device | code 0: Id (uA) | Vgs | Vds | Vdsat | Vds - Vdsat | code 64: Id (uA) | Vgs | Vds | Vdsat | Vds - Vdsat | code 127: Id (uA) | Vgs | Vds | Vdsat | Vds - Vdsat |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | xamp.xm10 | 10.0 | 1.118 | 1.118 | 0.338 | +0.780 | 10.0 | 1.118 | 1.118 | 0.338 | +0.780 | 10.0 | 1.118 | 1.118 | 0.338 | +0.780 |
 | xamp.xm11 | 10.1 | 1.118 | 2.041 | 0.338 | +1.703 | 10.1 | 1.118 | 2.041 | 0.338 | +1.703 | 10.1 | 1.118 | 2.041 | 0.338 | +1.703 |
 | xamp.xm12 | 10.1 | 0.959 | 0.959 | 0.163 | +0.796 | 10.1 | 0.959 | 0.959 | 0.163 | +0.796 | 10.1 | 0.959 | 0.959 | 0.163 | +0.796 |
-| xamp.xm9 | 33.5 | 0.959 | 0.316 | 0.163 | +0.153 | 33.5 | 0.959 | 0.316 | 0.163 | +0.153 | 33.5 | 0.959 | 0.316 | 0.163 | +0.153 |
-| xamp.xm2 | 33.5 | 1.245 | 1.245 | 0.203 | +1.041 | 33.5 | 1.245 | 1.245 | 0.203 | +1.041 | 33.5 | 1.245 | 1.245 | 0.203 | +1.041 |
-| xamp.xm4 | 33.5 | 0.954 | 0.954 | 0.161 | +0.793 | 33.5 | 0.954 | 0.954 | 0.161 | +0.793 | 33.5 | 0.954 | 0.954 | 0.161 | +0.793 |
-| xamp.xm1 | 74.2 | 1.348 | 0.423 | 0.280 | +0.143 | 32.0 | 1.249 | 0.488 | 0.203 | +0.285 | 7.9 | 1.145 | 0.549 | 0.129 | +0.419 |
-| xamp.xm3 | 10.2 | 0.851 | 0.491 | 0.115 | +0.376 | 32.0 | 0.950 | 0.443 | 0.159 | +0.284 | 70.9 | 1.055 | 0.398 | 0.213 | +0.185 |
-| xmirp.xm5 | 74.2 | 1.241 | 1.241 | 0.307 | +0.934 | 32.0 | 1.077 | 1.077 | 0.216 | +0.861 | 7.9 | 0.912 | 0.912 | 0.133 | +0.778 |
-| xmirp.xm6a | 74.3 | 1.241 | 1.472 | 0.307 | +1.164 | 32.0 | 1.077 | 1.500 | 0.216 | +1.284 | 7.9 | 0.912 | 1.528 | 0.133 | +1.395 |
-| xmirp.xm6b | 74.3 | 1.241 | 1.472 | 0.307 | +1.164 | 32.0 | 1.077 | 1.500 | 0.216 | +1.284 | 7.9 | 0.912 | 1.528 | 0.133 | +1.395 |
-| xmirp.xm6c | 74.3 | 1.241 | 1.472 | 0.307 | +1.164 | 32.0 | 1.077 | 1.500 | 0.216 | +1.284 | 7.9 | 0.912 | 1.528 | 0.133 | +1.395 |
-| xmirp.xm6d | 74.3 | 1.241 | 1.472 | 0.307 | +1.164 | 32.0 | 1.077 | 1.500 | 0.216 | +1.284 | 7.9 | 0.912 | 1.528 | 0.133 | +1.395 |
-| xmirp.xm6e | 74.3 | 1.241 | 1.472 | 0.307 | +1.164 | 32.0 | 1.077 | 1.500 | 0.216 | +1.284 | 7.9 | 0.912 | 1.528 | 0.133 | +1.395 |
-| xmirn.xm7 | 10.2 | 0.846 | 0.846 | 0.177 | +0.669 | 32.0 | 0.993 | 0.993 | 0.264 | +0.728 | 70.9 | 1.142 | 1.142 | 0.359 | +0.783 |
-| xmirn.xm8a | 10.3 | 0.846 | 1.528 | 0.177 | +1.351 | 32.0 | 0.993 | 1.500 | 0.264 | +1.236 | 70.8 | 1.142 | 1.472 | 0.359 | +1.113 |
-| xmirn.xm8b | 10.3 | 0.846 | 1.528 | 0.177 | +1.351 | 32.0 | 0.993 | 1.500 | 0.264 | +1.236 | 70.8 | 1.142 | 1.472 | 0.359 | +1.113 |
-| xmirn.xm8c | 10.3 | 0.846 | 1.528 | 0.177 | +1.351 | 32.0 | 0.993 | 1.500 | 0.264 | +1.236 | 70.8 | 1.142 | 1.472 | 0.359 | +1.113 |
-| xmirn.xm8d | 10.3 | 0.846 | 1.528 | 0.177 | +1.351 | 32.0 | 0.993 | 1.500 | 0.264 | +1.236 | 70.8 | 1.142 | 1.472 | 0.359 | +1.113 |
-| xmirn.xm8e | 10.3 | 0.846 | 1.528 | 0.177 | +1.351 | 32.0 | 0.993 | 1.500 | 0.264 | +1.236 | 70.8 | 1.142 | 1.472 | 0.359 | +1.113 |
+| xamp.xm9 | 33.4 | 0.959 | 0.275 | 0.163 | +0.112 | 33.4 | 0.959 | 0.275 | 0.163 | +0.112 | 33.4 | 0.959 | 0.275 | 0.163 | +0.112 |
+| xamp.xm2 | 33.4 | 1.251 | 1.251 | 0.203 | +1.047 | 33.4 | 1.251 | 1.251 | 0.203 | +1.047 | 33.4 | 1.251 | 1.251 | 0.203 | +1.047 |
+| xamp.xm4 | 33.4 | 0.954 | 0.954 | 0.161 | +0.793 | 33.4 | 0.954 | 0.954 | 0.161 | +0.793 | 33.4 | 0.954 | 0.954 | 0.161 | +0.793 |
+| xamp.xm1 | 74.0 | 1.355 | 0.390 | 0.280 | +0.110 | 31.8 | 1.255 | 0.455 | 0.203 | +0.252 | 7.8 | 1.151 | 0.515 | 0.129 | +0.386 |
+| xamp.xm3 | 10.0 | 0.849 | 0.526 | 0.114 | +0.412 | 31.8 | 0.950 | 0.477 | 0.159 | +0.319 | 70.8 | 1.054 | 0.432 | 0.213 | +0.220 |
+| xmirp.xm5 | 74.0 | 1.240 | 1.240 | 0.307 | +0.933 | 31.8 | 1.076 | 1.076 | 0.215 | +0.861 | 7.8 | 0.911 | 0.911 | 0.133 | +0.778 |
+| xmirp.xm6a | 74.1 | 1.240 | 1.472 | 0.307 | +1.165 | 31.8 | 1.076 | 1.500 | 0.215 | +1.285 | 7.8 | 0.911 | 1.528 | 0.133 | +1.395 |
+| xmirp.xm6b | 74.1 | 1.240 | 1.472 | 0.307 | +1.165 | 31.8 | 1.076 | 1.500 | 0.215 | +1.285 | 7.8 | 0.911 | 1.528 | 0.133 | +1.395 |
+| xmirp.xm6c | 74.1 | 1.240 | 1.472 | 0.307 | +1.165 | 31.8 | 1.076 | 1.500 | 0.215 | +1.285 | 7.8 | 0.911 | 1.528 | 0.133 | +1.395 |
+| xmirp.xm6d | 74.1 | 1.240 | 1.472 | 0.307 | +1.165 | 31.8 | 1.076 | 1.500 | 0.215 | +1.285 | 7.8 | 0.911 | 1.528 | 0.133 | +1.395 |
+| xmirp.xm6e | 74.1 | 1.240 | 1.472 | 0.307 | +1.165 | 31.8 | 1.076 | 1.500 | 0.215 | +1.285 | 7.8 | 0.911 | 1.528 | 0.133 | +1.395 |
+| xmirn.xm7 | 10.0 | 0.843 | 0.843 | 0.176 | +0.668 | 31.8 | 0.992 | 0.992 | 0.264 | +0.728 | 70.8 | 1.142 | 1.142 | 0.358 | +0.783 |
+| xmirn.xm8a | 10.0 | 0.843 | 1.528 | 0.176 | +1.353 | 31.8 | 0.992 | 1.500 | 0.264 | +1.236 | 70.8 | 1.142 | 1.472 | 0.359 | +1.114 |
+| xmirn.xm8b | 10.0 | 0.843 | 1.528 | 0.176 | +1.353 | 31.8 | 0.992 | 1.500 | 0.264 | +1.236 | 70.8 | 1.142 | 1.472 | 0.359 | +1.114 |
+| xmirn.xm8c | 10.0 | 0.843 | 1.528 | 0.176 | +1.353 | 31.8 | 0.992 | 1.500 | 0.264 | +1.236 | 70.8 | 1.142 | 1.472 | 0.359 | +1.114 |
+| xmirn.xm8d | 10.0 | 0.843 | 1.528 | 0.176 | +1.353 | 31.8 | 0.992 | 1.500 | 0.264 | +1.236 | 70.8 | 1.142 | 1.472 | 0.359 | +1.114 |
+| xmirn.xm8e | 10.0 | 0.843 | 1.528 | 0.176 | +1.353 | 31.8 | 0.992 | 1.500 | 0.264 | +1.236 | 70.8 | 1.142 | 1.472 | 0.359 | +1.114 |
 
-The smallest margins are M1 at code 0 (0.143 V), M9 (0.153 V) and M3 at code 127 (0.185 V). All
-are above the 0.1 V the budget asks for. The midpoint sits at 1.44 V (0.48 vdd) at ss_cold and
-1.35 V (0.41 vdd) at tt, where the margins of M1 and M3 balance.
+The smallest margins are M1 at code 0 (0.110 V), M9 (0.112 V) and M3 at code 127 (0.220 V), all
+above the 0.1 V the budget asks for. The midpoint sits at 1.47 V (0.49 vdd) at ss_cold and 1.39 V
+(0.42 vdd) at tt. It is set where M1's margin at ss_cold and M3's at ss_hot balance (0.109 V and
+0.108 V in the whole circuit, from the oppoints bench), since X sits about 90 mV lower at 85 C than
+at -40 C.
 
 ## Range switches
 
@@ -493,6 +501,8 @@ branch) + 5 x 33.5 uA (output).
 
 - NMOS mirror ratio change from 14 to 80 uA is 0.45 % at tt against a budget of 0.2 %. The effect
   on the transfer is 0.024 LSB of bow.
-- gm1 = gm3 within 2 % holds at tt only. At ss_cold gm3 is 5.5 % high and at ff_hot 2.5 % low.
+- gm1 = gm3 within 2 % holds at tt only. At ss_cold gm3 is 5.6 % high and at ff_hot 2.6 % low.
   These corners were reported and not tuned on.
-- The settling times above come from an ideal step into the amplifier, not from the settle bench.
+- The settling times of the Iq table come from an ideal step into the amplifier, not from the
+  settle bench.
+

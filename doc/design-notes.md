@@ -56,3 +56,83 @@ while X sits lower, and at ff_hot the sink's cascode bias diode gives a smaller 
 the cascode's drain sits lower. Every device is still saturated and every row is met. The fix
 belongs to closing the corners (a lower midpoint for M3, a longer cascode bias diode for the
 sink), and the item stands in signoff/pending as headroom_corners until then.
+
+## Headroom at the hot corners, closed
+
+The oppoints bench now lists both ranges. At ss_hot hc_amp's M3 had 0.073 V at code 127 and at
+ff_hot 0.095 V, while at ss_cold M1 had 0.142 V at code 0: X sits 88 mV lower at 85 C than at
+-40 C, and the two devices want it to move in opposite directions. R2 of the level divider went
+from 12.8 um to 13.85 um (6.8 k to 7.2 k at tt), which raises X by about 35 mV; a sweep of R2
+(13.4 and 13.7 um) showed the margins of M1 at ss_cold and M3 at ss_hot crossing near 13.85 um.
+The input cascode of hc_sink had 0.092 V at ff_hot. Its cascode bias diode M5 was widened from
+1 um to 1.2 um, which moves the cascode gate down and splits the headroom evenly between the
+cascode and the mirror device below it; 1.6 um and 2 um took too much from the mirror devices
+(0.072 V and 0.018 V at ss_cold). The smallest margin over both ranges, codes 0, 64 and 127 and
+the four corners is now 0.108 V (ss_hot, hc_amp M3 at code 127), from `signoff sim
+signoff/helm_current.toml oppoints --schematic`.
+
+## The 128-code sweep falls back to gmin stepping
+
+A linearity sweep spends most of its time in gmin stepping. At tt, one nominal sample on the
+schematic, the low-range sweep (`dc vcode 0 127 1`) took 77 s and 16769 Newton iterations, of
+which 31 points fell back to a fresh operating point. A point that converges from its neighbour
+takes about 10 iterations; a fallback restarts dynamic gmin stepping from zero and takes about
+500. Sweeping one step at a time (codes 0 to 34, each as a two-point sweep) showed which steps
+fall back: 3 to 4, 7 to 8, 15 to 16, and from 17 to 18 on every step into an even code, the step
+that turns the b0 unit off. Reducing the circuit located part of it: with the amplifier replaced
+by a source at X, 7 of the 25 steps from 16 to 40 fell back (11 in the whole circuit); with the
+bias sources ideal as well, 4; with the array and its inverters alone, 2 (23 to 24 and 31 to 32).
+
+The cause is Newton's first steps from the previous point. The kit's PSP103, compiled with
+OpenVAF, has no `$limit`, so nothing limits the step of a node whose device is just turning on,
+and ngspice applies its node damping only in operating points, never in a DC sweep. Three groups
+of changes were tried on the 25 steps from 16 to 40 (11 fallbacks, 6091 iterations):
+
+1. Solver options: itl2 = 200 (the same 31 fallbacks over the whole sweep, 126 s), gminsteps of
+   3, 6 or 9 (the first operating point then fails), gminfactor = 100 (11, 6586 iterations), gmin
+   of 1e-11 to 1e-9 (11), KLU (11, slower), pivrel = 0.1 (11) and rshunt = 1e12 (11).
+2. The path through the codes: a descending sweep (20), each step with its bits at half level in
+   between (25 in 48 points), and a path that flips one bit a point (20 in 48 points).
+3. Other analyses: one operating point a code with node damping (each `op` restarts from zero, so
+   25 of 25 ran gmin stepping), and a transient staircase of 1 us a code, which stopped at a code
+   edge with "timestep too small" even with the inverters replaced by behavioural ones; it ran only
+   with the reference switch M3 of hc_bias replaced by a resistor, and then took 52 s for 25 codes.
+
+None is faster than the plain sweep, so the bench keeps it. The sweep times at the four corners
+are in doc/review.md (DR-7), and the item stands in signoff/pending as sweep_time.
+
+## The NMOS mirror's trim needs its own row
+
+The block row that holds eps_n near its schematic value (0.05 to 0.39 %) catches a lost 0.2 %
+trim only at tt and ff_hot. eps_n of the drawn mirror runs from 0.10 % at ss_hot to 0.33 % at
+ff_hot, more than the trim is worth, so the lost trim (0.31 % at ss_hot, 0.34 % at ss_cold) lands
+inside the window there. The bench now also holds out at the diode's own level, where the
+drain-induced gain drops out and the figure is the drawn ratio: -0.204 % at every corner. The row
+trim_n (-0.3 to -0.1 %) fails a lost trim at every corner.
+
+## Drawing the core
+
+- hc_omirror_p: the kit generator puts a via and a Metal2 strip along each drain and source
+  stripe and on the gate, which cut across the horizontal Metal2 buses. The fingers are generated
+  with `viasrc 0 viadrn 0 viagate 0` and the script places its own vias where a stripe crosses its
+  net's bus.
+- hc_omirror_n: Magic's `writeall` stopped on the unnamed start-up cell ("Can't write file named
+  '(UNNAMED)'"). The script writes the generated finger cells by name and then the top cell.
+  The generator's Metal2 on the gate contact would sit 0.2 um from the drain's Metal2, under
+  the 0.21 um rule, so the gate leaves through a Metal1 extension and a via of the script's own.
+- hc_amp: R1 split into six segments sized for equal resistance came out 1.02 % short of the
+  schematic's length and failed LVS; the segments are now 22.34 um (R1 0.3 % high, X -0.4 mV).
+  R2's tie ring overlapped R1's, and Magic wrote contact bars there (about 180 CntB errors); the
+  rings now stand 0.38 um apart, joined by Metal1. Magic wrote no EXTBlock for rppd, so LVS saw
+  no resistor; the script adds it from a GDS cell of its own, on grid and with 0.2 um enclosure.
+  The generator's lone Metal2 pad at the bottom of R2 was under the minimum area (M2.d) and is
+  joined to the tie ring's vias.
+
+## Reference mirror units in hc_bias
+
+hc_bias writes its ten reference units and the ten units of each bias copy as m=10 on the kit
+device. The kit divides the delvto and factuo sigma by sqrt(m W L), so that one draw is the
+mismatch of the whole area. Its width and length draws (3 nm each) are not divided, which
+overstates the sigma of the ten-unit reference by about 8 %. Ten separate instances would be
+exact, but xschem names an instance array with brackets, which ngspice's `@device[param]`
+references cannot reach, and the oppoints bench reads those devices. The schematic says which.

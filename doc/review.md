@@ -1,26 +1,41 @@
 # Review findings and the runs that close them
 
-The design review of the plan (doc/design_review.rst) found the faults DR-1 to DR-9 and, in a
-second round, R2-1. This page names, for each, the run or test that shows it closed, or says why it
-is still open. Every figure is from the schematic (first-cut transistors with estimated wire
-loads). "The corner runs" below are `signoff sim signoff/helm_current.toml transfer settle -j 8`,
-which ran both benches at tt, ss_cold, ss_hot and ff_hot. "The stage deck" is `python3 -m
-helm.gmid --tradeoff --mismatch 30 --checks`, which simulates the netlists of hc_amp, hc_omirror_p
-and hc_omirror_n with the code current applied at X as an ideal current (-64, 0 and +63 uA for
-codes 0, 64 and 127); its tables are in doc/amplifier.md.
+The design review of the plan (doc/design_review.rst) found the faults DR-1 to DR-9, a second
+round R2-1, and a review of the remaining plan R3-1 to R3-5. This page names, for each, the run or
+test that shows it closed, or says why it is still open. hc_amp and both output mirrors are drawn,
+and their extracted netlists (capacitance only) stand in for the schematics wherever a figure says
+"extracted core". The runs are:
+
+- signoff: `signoff run signoff/helm_current.toml`, whole, on the commit that added the drawn core
+  (every row at tt, ss_cold, ss_hot and ff_hot; the 30 mismatch samples at tt on the extracted
+  core).
+- core: `signoff run signoff/core.toml`, the three drawn blocks alone (DRC, LVS, extraction and
+  their rows at the four corners).
+- oppoints: `signoff sim signoff/helm_current.toml oppoints --schematic`, every current-carrying
+  device at codes 0, 64 and 127 in both ranges at the four corners. It runs on the schematic
+  because the extracted devices are renumbered; capacitance-only extraction leaves the operating
+  point as the schematic's.
+- crossings: `make crossings`, recorded in doc/crossings.md.
+- the stage deck: `python3 -m helm.gmid --tradeoff --mismatch 30 --checks` (doc/amplifier.md), on
+  the schematic.
 
 | ID | State | Shown by |
 |---|---|---|
-| DR-1 | closed | M3 and M4 sit in their own n-wells tied to their sources. The oppoints bench (`signoff sim signoff/helm_current.toml oppoints --corner ss_cold`) lists every current-carrying device of the bias, the array units, the sink, hc_amp and both mirrors in the whole circuit at codes 0, 64 and 127 in the high range. At ss_cold the smallest Vds - Vdsat is 0.142 V (hc_amp M1 at code 0), and M9 has 0.153 V. The stage deck gives the same for both ranges (doc/amplifier.md, "Headroom at ss_cold"). The whole circuit meets function (0.42 %) and settle (218 ns) at ss_cold in the corner runs. |
-| DR-2 | closed | M2 and M4 are in one series branch fed by M9 alone, with the level set by an rppd divider at gate_p. A 5 % step of the amplifier's bias current moves X by 15.3 mV at ss_cold and 15.7 mV at ff_hot, 17.7 mV at worst (ss_hot), within 20 mV (stage deck, table "Bias offset"). |
-| DR-3 | closed at tt | The transfer bench prints the systematic zero-code output: -0.0044 LSB in both ranges at tt, and -0.030 LSB at worst (ss_hot), in the corner runs. eps_p - eps_n is +0.004 % at Iq at tt (stage deck). In the 30-sample mismatch run at tt (`signoff run`), mean -/+ 3 sigma of the zero-code output is -0.49 to +0.41 LSB in the low range and -0.44 to +0.37 LSB in the high range. |
-| DR-4 | closed for the schematic | Iq is tabulated against the zero-code sigma and the settling time in doc/amplifier.md (four values of Iq). At Iq = 33.5 uA the 0 -> 127 step settles in 218 to 277 ns over the four corners (corner runs), against 500 ns. |
-| DR-5 | closed at ss_cold | The output mirrors are plain long-channel mirrors, with no cascode. The oppoints bench lists every device with its Vds - Vdsat at codes 0, 64 and 127. The smallest margins are 0.142 V at ss_cold and 0.141 V at tt, against the plan's 0.1 V. At the other two corners the same bench finds less: 0.073 V at ss_hot (hc_amp M3 at code 127) and 0.092 V at ff_hot (the input cascode of hc_sink). Every device is still saturated and every row is met, but the margin is below the plan's, so the item `headroom_corners` is in signoff/pending. |
+| DR-1 | closed | M3 and M4 sit in their own n-wells tied to their sources, drawn so in hc_amp. At ss_cold the smallest Vds - Vdsat is 0.109 V (hc_amp M1 at code 0) and M9 has 0.112 V (oppoints). The whole circuit meets function (0.42 %) and settle (226 ns) at ss_cold on the extracted core (signoff). |
+| DR-2 | closed | M2 and M4 are in one series branch fed by M9 alone, with the level set by an rppd divider at gate_p. The row amp_x_shift of signoff/core.toml holds the shift of X for a 5 % step of iba on the extracted hc_amp: 16.2 to 18.4 mV at the four corners (worst ss_hot) and at most 18.8 mV at the crossings, against 20 mV. |
+| DR-3 | closed at tt | The transfer bench prints the systematic zero-code output: +0.001 LSB at tt and -0.025 LSB at worst (ss_hot) on the extracted core (signoff). The mirror rows eps_p and eps_n hold each mirror near its schematic value at every corner (core); at tt eps_p - eps_n is -0.016 % (0.224 % against 0.240 %). In the 30-sample run at tt, mean -/+ 3 sigma of the zero-code output is -0.42 to +0.43 LSB (low range) and -0.35 to +0.35 LSB (high range) on the extracted core (signoff). |
+| DR-4 | closed | Iq is tabulated against the zero-code sigma and the settling time in doc/amplifier.md. On the extracted core the 0 -> 127 step settles in 226 to 288 ns over the four corners and 127 -> 0 in 392 to 454 ns (signoff), against 500 ns; the slower direction is a stretch row of the project's own (settle_down). |
+| DR-5 | closed | The output mirrors are plain long-channel mirrors. With the level divider's R2 at 13.85 um and the sink's cascode bias diode at 1.2 um (doc/design-notes.md), the smallest Vds - Vdsat over both ranges and codes 0, 64 and 127 is 0.108 V at ss_hot (hc_amp M3 at code 127), 0.109 V at ss_cold, 0.129 V at ff_hot and 0.171 V at tt (oppoints). At three crossings M3 has less (0.034 V at sf_hot), still saturated with every row met; that case stands in signoff/pending as headroom_crossings. |
 | DR-6 | open | The model and its bench are not built yet (signoff/pending: model, fault_model, helm_current:spec:model_agreement). |
-| DR-7 | open | The linearity bench runs two DC sweeps of 128 codes a sample with continuation, as planned. A sample takes about 4 minutes alone and about 8 minutes with eight side by side, far over the 15 s estimate, because every code step that turns the LSB group off falls back to gmin stepping. The planted fault is aimed at function_tt and took 10 to 18 s. `.ci/run` on a clean clone with an empty HOME took 944 s once (spec check 929 s) and 1287 s on the next commit (spec check 1262 s), with the same benches and samples. The second run is over the 20 minute target, so this finding stays open until the linearity sweep is made faster. |
-| DR-8 | closed | ss_hot is a locked corner. The settle bench takes its final values from DC operating points at codes 127 and 0 in the same deck, and the slowest 0 -> 127 step is 277 ns at ss_hot (corner runs). The test `test_window_that_ends_too_early_does_not_pass` in tests/test_measure.py shows that a window that ends before the signal settles gives no time. |
+| DR-7 | open | The linearity bench runs two DC sweeps of 128 codes a sample with continuation. SWEEP_TEXT The planted circuit fault is aimed at function_tt (17 s in signoff) and the layout fault at a block row (3 s in core). signoff of helm_current.toml took 21.4 minutes with the crossings sharing the machine, over the plan's 20 minutes; CI's own time is in the closing note of the change. sweep_time and ci_time stand in signoff/pending. |
+| DR-8 | closed | ss_hot is a locked corner. The settle bench takes its final values from DC operating points at codes 127 and 0 in the same deck, and the slowest 0 -> 127 step is 288 ns at ss_hot on the extracted core (signoff). The test `test_window_that_ends_too_early_does_not_pass` in tests/test_measure.py shows that a window that ends before the signal settles gives no time. |
 | DR-9 | closed | Every device whose gate swings rail to rail is at the kit's rated length or longer. The list follows. The datasheet, not written yet, must state the 0.3 V overstress at 3.6 V. |
-| R2-1 | open, not built yet | No block is drawn. The rule is written into doc/layout.md and the item stands in signoff/pending as layout_rule_script. |
+| R2-1 | closed | `layout/rules.py` measures LU.b on every part of every N+ area and the wide-metal spacing on the GDS of hc_amp, hc_omirror_p and hc_omirror_n in `make test` and finds no violation. Its cases (tests/test_rules.py) fail an N+ area 25 um from the nearest tie, a strip partly out of reach, and a wide Metal2 line with 0.21 um beside it, and pass the same shapes drawn to the rule. |
+| R3-1 | open | The model-moving fault comes with the model (signoff/pending: fault_model). |
+| R3-2 | open | The sweep is not faster (DR-7); the attempts and their figures are in doc/design-notes.md. |
+| R3-3 | closed | One models configuration holds every row. Before the layout keys, on the schematic, the 30 samples gave zero-code -0.49 to +0.41 LSB (low) and -0.43 to +0.37 LSB (high), worst DNL 0.112 and 0.112 LSB and worst INL (low) 0.115 LSB (`signoff sim` of the configuration without its `[[cell]]` entries); after them, on the extracted core, -0.42 to +0.43, -0.35 to +0.35, 0.112, 0.112 and 0.109 LSB (signoff). The samples differ because each extracted finger draws its own mismatch. |
+| R3-4 | closed | The NMOS segment fingers are drawn at 14.97 um against the diode's 15.00 um. The row trim_n holds the drawn ratio (both drains at the diode's level) at -0.204 % at every corner and crossing, within -0.3 to -0.1 %, and the planted fault lost_segment_trim (fingers at 15.00 um) fails it while LVS still matches (core). eps_n is 0.102 to 0.333 % over the four corners, within its row. |
+| R3-5 | closed | 50 fF on X and 30 fF on dp, dn and iout are cap_cpara in spice/helm_current.spice; the drawn cells lost their estimated loads. |
 
 ## Devices with rail-to-rail gates (DR-9)
 
