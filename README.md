@@ -32,11 +32,11 @@ Technology" (doc/amplifier.md).
 
 ## Results
 
-The amplifier hc_amp and both output mirrors are drawn; their extracted netlists (capacitance
-only) stand in for the schematics in every run below, while the unit array, the replica, the sink,
-the bias and the inverters stay schematic. The Source column says which: "extracted core" is the
-whole circuit with the drawn cells extracted, "schematic" the whole circuit from the schematics
-alone.
+The amplifier hc_amp and both output mirrors are drawn, and the unit array, the replica, the sink,
+the bias and the inverters stay schematic. The Source column says what each figure ran on:
+"extracted core" is the whole circuit with the three drawn cells replaced by their extracted
+netlists (capacitance only), "schematic" the whole circuit from the schematics alone, and
+"extracted hc_amp" (and so on) a drawn block alone.
 
 The runs are:
 
