@@ -98,6 +98,11 @@ of changes were tried on the 25 steps from 16 to 40 (11 fallbacks, 6091 iteratio
    edge with "timestep too small" even with the inverters replaced by behavioural ones; it ran only
    with the reference switch M3 of hc_bias replaced by a resistor, and then took 52 s for 25 codes.
 
+At ss_cold a fallback is far more expensive. A fresh operating point there takes 422 iterations
+and 2 s, but the step from code 17 to 18 took 626 more iterations and 161 s, about 0.26 s an
+iteration against 4.6 ms: the iterations after a failed Newton step run in states where the device
+models are slow to evaluate. A whole low-range sweep at ss_cold had not finished after 27 minutes.
+
 None is faster than the plain sweep, so the bench keeps it. The sweep times at the four corners
 are in doc/review.md (DR-7), and the item stands in signoff/pending as sweep_time.
 
