@@ -10,9 +10,10 @@ PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists array layout rules plots test pytest signoff crossings amplifier clean
+.PHONY: all netlists array layout model rules plots test pytest signoff crossings amplifier \
+        compliance mismatch300 clean
 
-all: netlists array
+all: netlists array model
 	signoff sim signoff/helm_current.toml transfer --corner tt
 
 netlists: $(NETLISTS)
@@ -35,21 +36,31 @@ build/layout/%.gds: layout/%.tcl
 rules: layout
 	$(PYTHON) layout/rules.py $(LAYOUTS)
 
-# pictures of the drawn blocks for the documents (committed in doc/plots)
+# the datasheet's curves from the runs' own outputs and the pictures of the drawn blocks
+# (committed in doc/plots)
 plots: layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) layout/plot.py doc/plots $(LAYOUTS)
+	$(PYTHON) -m helm.plots doc/plots
 
 array: spice/hc_array.spice
+
+# the Verilog-A model, compiled for ngspice
+model: build/model/helm_current.osdi
+
+build/model/helm_current.osdi: model/helm_current.va
+	@mkdir -p build/model
+	openvaf $< -o $@ >build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
 spice/hc_array.spice: spice/gen_array.py
 	$(PYTHON) spice/gen_array.py >$@.tmp && mv $@.tmp $@
 
-test: netlists array layout pytest rules signoff
+test: netlists array layout model pytest rules signoff
 
-pytest:
+pytest: model
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists array layout
+signoff: netlists array layout model
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 # the whole circuit and the drawn core at the crossings beyond the locked corners; off CI,
@@ -64,6 +75,17 @@ crossings: netlists array layout
 # the amplifier's design procedure; prints the tables of doc/amplifier.md
 amplifier: netlists
 	$(PYTHON) -m helm.gmid --tradeoff --mismatch 30 --checks
+
+# datasheet records, off CI: output compliance and supply at the four corners, and the
+# mismatch figures over 300 samples at tt; results are quoted in doc/datasheet.md
+compliance: netlists array layout
+	@mkdir -p build/records
+	signoff sim signoff/helm_current.toml compliance -j $(JOBS) | tee build/records/compliance.txt
+
+mismatch300: netlists array layout
+	@mkdir -p build/records
+	signoff sim signoff/helm_current.toml zero --samples 300 -j $(JOBS) | tee build/records/zero300.txt
+	signoff sim signoff/helm_current.toml linearity --samples 300 -j $(JOBS) | tee build/records/mismatch300.txt
 
 clean:
 	rm -rf build

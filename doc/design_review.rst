@@ -55,7 +55,8 @@ The run or test that shows each one closed is kept in ``doc/review.md``.
      - high
      - parameters from block benches only; the whole-circuit sweep is used for the comparison
        alone.
-     - model bench log; the planted model-moving fault (not built yet)
+     - the model bench's log (helm/model_bench.py); the planted fault ``replica_one_short``
+       (doc/review.md)
    * - DR-7
      - 30 samples of 256 fresh operating points and a fault rerunning a mismatch row overrun
        the CI time.
@@ -91,7 +92,8 @@ The run or test that shows each one closed is kept in ``doc/review.md``.
      - medium
      - the fault is a slip that a fit to the whole curve would absorb (a pure offset or gain, such
        as the replica one unit short), and no parameter bench holds the array or the replica.
-     - the model bench and its planted fault (not built yet; listed in ``signoff/pending``)
+     - the model bench and its planted fault ``tests/faults/replica_one_short.patch``
+       (doc/review.md)
    * - R3-2
      - At about 90 s a range, the sweeps of the model bench, its fault, the drawn core and its
        extracted netlists push CI from 15 to 21 minutes to 30 to 37.

@@ -1,4 +1,4 @@
-"""DNL, endpoint INL, zero-code offset and settling time of the DAC's output current."""
+"""DNL, endpoint INL, zero-code offset, settling time, slopes and band edges of the DAC's output current."""
 
 from pathlib import Path
 
@@ -125,3 +125,71 @@ def settling_time(time, signal, edge, final, band, window_end):
 
     share = (distance[last] - band) / (distance[last] - distance[last + 1])
     return float(time[last] + share * (time[last + 1] - time[last]) - edge)
+
+
+def model_error_lsb(model, circuit, lsb):
+    """Worst |model - transistors| over the 128 codes, in LSB."""
+    if not lsb > 0:
+        raise ValueError(f"the LSB must be positive, got {lsb}")
+    model = _checked(model)
+    circuit = _checked(circuit)
+    return float(np.max(np.abs(model - circuit)) / lsb)
+
+
+def _checked_curve(x, y):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape:
+        raise ValueError(f"x and y differ in shape: {x.shape} and {y.shape}")
+    if len(x) < 2:
+        raise ValueError(f"a curve needs two points at least, got {len(x)}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError("the curve holds a value that is not finite")
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("x does not increase")
+    return x, y
+
+
+def value_at(x, y, at):
+    """y at x = at, interpolated on a straight line between the two samples around it."""
+    x, y = _checked_curve(x, y)
+    if not x[0] - 1e-12 <= at <= x[-1] + 1e-12:
+        raise ValueError(f"{at:g} is outside the curve, which runs from {x[0]:g} to {x[-1]:g}")
+    return float(np.interp(at, x, y))
+
+
+def slope(x, y, centre, half_width):
+    """dy/dx by central difference between centre - half_width and centre + half_width."""
+    if not half_width > 0:
+        raise ValueError(f"the half width must be positive, got {half_width!r}")
+    upper = value_at(x, y, centre + half_width)
+    lower = value_at(x, y, centre - half_width)
+    return (upper - lower) / (2 * half_width)
+
+
+def band_edges(x, y, centre, band):
+    """Both ends of the stretch of x around centre over which y stays within band of y(centre).
+
+    Each end is interpolated where y - y(centre) crosses +band or -band, whichever it leaves by.
+    An end is None where y stays within the band up to that end of the curve.
+    """
+    x, y = _checked_curve(x, y)
+    if not band > 0:
+        raise ValueError(f"the band must be positive, got {band!r}")
+    level = value_at(x, y, centre)
+    distance = y - level
+
+    def edge(order):
+        # walk outward from centre; the last point inside starts at centre itself
+        previous_x, previous_d = centre, 0.0
+        for index in order:
+            if abs(distance[index]) > band:
+                bound = np.sign(distance[index]) * band
+                share = (bound - previous_d) / (distance[index] - previous_d)
+                return float(previous_x + share * (x[index] - previous_x))
+            previous_x, previous_d = x[index], distance[index]
+        return None
+
+    below = np.flatnonzero(x < centre)[::-1]
+    above = np.flatnonzero(x > centre)
+    return edge(below), edge(above)

@@ -47,6 +47,9 @@ The runs are:
 - core: `signoff run signoff/core.toml`, each drawn block alone, extracted.
 - oppoints: `signoff sim signoff/helm_current.toml oppoints --schematic` at the four corners.
 - crossings: `make crossings`, recorded in doc/crossings.md.
+- model: the model bench inside `signoff run signoff/helm_current.toml --only faults` on the
+  commit that added the model, which first runs every row without a fault (the same figures as
+  signoff above for every other row) and then each planted fault.
 
 | Figure | Value | Source | Run | Limit |
 |---|---|---|---|---|
@@ -71,21 +74,35 @@ The runs are:
 | NMOS segments against diode at Iq | 0.102 to 0.333 % | extracted hc_omirror_n | core | 0.05 to 0.39 % (own row) |
 | NMOS drawn trim, drains at the diode's level | -0.204 % at every corner | extracted hc_omirror_n | core | -0.3 to -0.1 % (own row) |
 | Smallest Vds - Vdsat, codes 0, 64, 127, both ranges | 0.108 V (ss_hot), 0.109 V (ss_cold), 0.129 V (ff_hot), 0.171 V (tt) | schematic | oppoints | 0.1 V (the plan's budget, not a row) |
-| Model against transistors | not built yet | none | none | 0.3 LSB |
+| Verilog-A model against transistors, worst code, both ranges | 0.0088 to 0.0094 LSB (worst ff_hot) | model and extracted core | model | 0.3 LSB |
 
 The mismatch rows ran on the extracted core, where each drawn finger draws its own mismatch, as on
 silicon. Every row also holds at the eight crossings beyond the locked corners (doc/crossings.md);
-there the smallest Vds - Vdsat falls to 0.034 V (hc_amp M3 at sf_hot), still in saturation. The
-Verilog-A model and the datasheet are not built yet.
+there the smallest Vds - Vdsat falls to 0.034 V (hc_amp M3 at sf_hot), still in saturation.
+
+The Verilog-A model (model/helm_current.va, compiled with OpenVAF) is
+
+    I_out = gain(range, half) x (code - 64) x I_unit x I_ref / 10 uA + I_zero(range)
+            + g_out(range) x (V(iout) - V_ref)
+
+with the code and range pins decoded by tanh. The model bench (helm/model_bench.py) takes every
+parameter from block runs at the corner (the unit current from one hc_cell fed by hc_bias, the
+sink's current for 64 bench units, the gains, offset and output conductance from hc_amp and both
+output mirrors), then sweeps the model and the whole transistor circuit over the 128 codes of both
+ranges and compares them; its log names the block run behind each parameter. The datasheet,
+doc/datasheet.md, lists every figure with its conditions and its run.
 
 ## Commands
 
 ```
-make            # netlists of the leaf schematics, the generated array, and the transfer bench at tt
-make layout     # the drawn core: build/layout/hc_amp, hc_omirror_p and hc_omirror_n (.mag, .gds)
-make test       # pytest, the own rule check of the layouts, then signoff run on every configuration in signoff/
-make crossings  # the whole circuit and the drawn core at the crossings beyond the locked corners
-make plots      # the layout pictures in doc/plots
+make             # netlists, the generated array, the model, and the transfer bench at tt
+make layout      # the drawn core: build/layout/hc_amp, hc_omirror_p and hc_omirror_n (.mag, .gds)
+make model       # the Verilog-A model, compiled by OpenVAF: build/model/helm_current.osdi
+make test        # pytest, the own rule check of the layouts, then signoff run on every configuration in signoff/
+make crossings   # the whole circuit and the drawn core at the crossings beyond the locked corners
+make compliance  # output compliance and supply coefficients at the four corners (datasheet)
+make mismatch300 # zero-code output, then DNL and INL, over 300 mismatch samples at tt (datasheet)
+make plots       # the datasheet's curves and the layout pictures in doc/plots (installs matplotlib)
 ```
 
 `make amplifier` reruns the amplifier's design procedure and prints the tables of
@@ -98,8 +115,8 @@ not part of this repository. `make test` runs `signoff run` on each configuratio
 The last line of its output decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is listed in `signoff/pending`, which `.ci/run` prints, and is not a sign-off.
 
-Tools used: ngspice, xschem, Magic, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy,
-pytest and the klayout module, GNU make and patch. signoff itself runs KLayout and Netgen for DRC
+Tools used: ngspice, xschem, Magic, OpenVAF, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with
+numpy, pytest and the klayout module (and matplotlib for `make plots`), GNU make and patch. signoff itself runs KLayout and Netgen for DRC
 and LVS.
 
 ## Layout of the repository
@@ -109,9 +126,10 @@ and LVS.
 | xschem/ | leaf schematics, one block a file |
 | layout/ | Magic Tcl scripts of the drawn blocks, the own rule check (rules.py) and the picture script |
 | spice/ | helm_current.spice (hand-written top level), hc_array.spice and its generator gen_array.py |
+| model/ | helm_current.va, the Verilog-A model |
 | benches/ | ngspice decks of the benches |
-| helm/ | Python: measurements (measure.py), bench post-processing, gm/ID design procedure (gmid.py) |
+| helm/ | Python: measurements (measure.py), bench post-processing, the model bench (model_bench.py), the datasheet plots (plots.py), gm/ID design procedure (gmid.py) |
 | signoff/ | helm_current.toml (every row, whole circuit), core.toml (the drawn blocks), the locked limits, the pending list |
 | crossings/ | the corners beyond the locked four and the configurations that add them (off CI) |
 | tests/ | pytest; cases/ own inputs, faults/ planted patches |
-| doc/ | design review table; amplifier, review, layout, crossings and design notes; plots/ |
+| doc/ | datasheet; design review table; amplifier, review, layout, crossings and design notes; plots/ |

@@ -141,3 +141,37 @@ mismatch of the whole area. Its width and length draws (3 nm each) are not divid
 overstates the sigma of the ten-unit reference by about 8 %. Ten separate instances would be
 exact, but xschem names an instance array with brackets, which ngspice's `@device[param]`
 references cannot reach, and the oppoints bench reads those devices. The schematic says which.
+
+## The model missed the transistors by 0.30 LSB at tt
+
+The first model bench, at tt (`signoff sim` of the model bench alone), gave a model error of
+0.302 LSB at code 0 in both ranges, growing straight from zero at code 64: a gain error of 0.47 %.
+The unit bench had fed hc_bias from the 10 uA source with the 50 Mohm source impedance of
+benches/environment.inc, so its unit current was taken at 10.047 uA of reference (V(iref) /
+50 Mohm more), and the model then scaled that unit current by the reference current it sees in
+the same environment, 10.047 uA again: the 0.47 % counted twice. The block benches now feed the
+bare 10 uA, the pin current that the unit current belongs to, and the model's error fell to
+0.009 LSB at the four corners.
+
+## KLU for the 128-code sweeps
+
+The fourth attempt at the sweep time (after the three groups in "The 128-code sweep falls back to
+gmin stepping") looked at where the time goes. `perf` on the step from code 17 to 18 at ss_cold
+(161 s, 1047 iterations) put about 70 % of the time in one loop of the sparse LU factorisation:
+after a failed Newton step, Sparse 1.3 reorders the matrix on the values it has then, and the new
+order fills the matrix almost densely, so every later factorisation is slow. With `.options klu`
+the same step took 6 s for the same 1047 iterations; the low-range sweep at ss_cold finished in
+about 8 minutes, where Sparse had not finished in 27. Every point at ss_cold still falls back
+(255 of 256 in the model bench), and at tt a range takes about 90 s against about 120 s with
+Sparse (both run side by side with another job), so the sweep stays far from the plan's 20 s.
+KLU is less robust than Sparse here: in the linearity bench it stopped mismatch sample 1 at tt in
+the high range at code 68, where dynamic and true gmin stepping met a singular matrix and the
+transient operating point that ngspice tries last ran out of time step (`signoff sim
+signoff/helm_current.toml linearity --samples 2` with `.options klu` in the deck; sample 2 gave
+the figures of Sparse to 1e-6 LSB). The linearity bench therefore keeps Sparse. The model bench,
+which must sweep ss_cold, uses KLU for the transistor sweep and runs a chunk that KLU stops again
+one code at a time, each from a fresh operating point, with Sparse for a code that KLU can't
+solve; every such retry is written in its log.
+Sweeping each code twice, so that the first visit of a code starts from its neighbour's solution
+with no extrapolation, gave the same 11 fallbacks on the steps 16 to 40 at tt (6141 iterations
+against 6091).
