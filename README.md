@@ -47,9 +47,9 @@ The runs are:
 - core: `signoff run signoff/core.toml`, each drawn block alone, extracted.
 - oppoints: `signoff sim signoff/helm_current.toml oppoints --schematic` at the four corners.
 - crossings: `make crossings`, recorded in doc/crossings.md.
-- model: the model bench inside `signoff run signoff/helm_current.toml --only faults` on the
-  commit that added the model, which first runs every row without a fault (the same figures as
-  signoff above for every other row) and then each planted fault.
+- model: the model bench inside `signoff run signoff/helm_current.toml` on commit d832fa9, which
+  added the model (`.ci/run` on a clean clone, SIGNOFF PASS for both configurations in 1178 s; its
+  other rows gave the same figures as signoff above).
 
 | Figure | Value | Source | Run | Limit |
 |---|---|---|---|---|

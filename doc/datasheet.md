@@ -74,8 +74,8 @@ each code and range pin is driven through 1 kohm; iout feeds the summing node, a
 
 | Run | Command | What ran |
 |---|---|---|
-| spec | `signoff run signoff/helm_current.toml --only faults`, whose first part (build/signoff/helm_current/faults/clean-spec) runs every row without a fault | the whole circuit at tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), and 30 mismatch samples at tt, with hc_amp and both mirrors extracted from their layout (capacitance only) and the array, replica, sink, bias and inverters as schematics ("extracted core") |
-| model | the model bench inside spec (helm/model_bench.py) | block runs for the parameters, then the Verilog-A model and the extracted core over 128 codes in both ranges at the four corners |
+| spec | `signoff run signoff/helm_current.toml --only faults` on the working tree of commit d832fa9, whose first part (build/signoff/helm_current/faults/clean-spec) runs every row without a fault; `.ci/run` on a clean clone of d832fa9 (whole `signoff run`, SIGNOFF PASS) gave the same values.csv, line for line | the whole circuit at tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), and 30 mismatch samples at tt, with hc_amp and both mirrors extracted from their layout (capacitance only) and the array, replica, sink, bias and inverters as schematics ("extracted core") |
+| model | the model bench inside spec (helm/model_bench.py), and so inside the same CI run | block runs for the parameters, then the Verilog-A model and the extracted core over 128 codes in both ranges at the four corners |
 | core | `signoff run signoff/core.toml` (the commit that added the drawn core) | each drawn block alone, extracted, at the four corners |
 | compliance | `make compliance JOBS=3` | the extracted core at the four corners, output node and supply swept |
 | zero300 | the first line of `make mismatch300`: `signoff sim signoff/helm_current.toml zero --samples 300 -j 3` | the zero-code output of 300 mismatch samples at tt, extracted core |
@@ -170,7 +170,8 @@ The model's output conductance agrees with the compliance run's output coefficie
 model's 293 nS. The planted fault replica_one_short (tests/faults/replica_one_short.patch) makes
 the replica one unit short; every code then moves by one LSB, which a model fitted to the whole
 curve would take into its offset. The model bench's parameters do not see it, and model_agreement
-fails at 1.012 to 1.016 LSB at the four corners (the faults check of the spec run).
+fails at 1.012 to 1.016 LSB at the four corners (the faults check of the spec run, and again in
+the CI run).
 
 ## Typical curves
 

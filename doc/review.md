@@ -8,9 +8,9 @@ and their extracted netlists (capacitance only) stand in for the schematics wher
 
 - signoff: `signoff run signoff/helm_current.toml`, whole, on the commit that added the drawn core
   (every row at tt, ss_cold, ss_hot and ff_hot; the 30 mismatch samples at tt on the extracted
-  core). The rows of DR-6 and R3-1 come from `signoff run signoff/helm_current.toml --only faults`
-  on the commit that added the model, which runs every row without a fault first and then each
-  planted fault.
+  core). The rows of DR-6 and R3-1 come from `.ci/run` on a clean clone of commit d832fa9, which
+  added the model: `signoff run signoff/helm_current.toml`, whole, ended SIGNOFF PASS, with the
+  same figures for every other row.
 - core: `signoff run signoff/core.toml`, the three drawn blocks alone (DRC, LVS, extraction and
   their rows at the four corners).
 - oppoints: `signoff sim signoff/helm_current.toml oppoints --schematic`, every current-carrying
@@ -29,12 +29,12 @@ and their extracted netlists (capacitance only) stand in for the schematics wher
 | DR-4 | closed | Iq is tabulated against the zero-code sigma and the settling time in doc/amplifier.md. On the extracted core the 0 -> 127 step settles in 226 to 288 ns over the four corners and 127 -> 0 in 392 to 454 ns (signoff), against 500 ns; the slower direction is a stretch row of the project's own (settle_down). |
 | DR-5 | closed | The output mirrors are plain long-channel mirrors. With the level divider's R2 at 13.85 um and the sink's cascode bias diode at 1.2 um (doc/design-notes.md), the smallest Vds - Vdsat over both ranges and codes 0, 64 and 127 is 0.108 V at ss_hot (hc_amp M3 at code 127), 0.109 V at ss_cold, 0.129 V at ff_hot and 0.171 V at tt (oppoints). At three crossings M3 has less (0.034 V at sf_hot), still saturated with every row met; that case stands in signoff/pending as headroom_crossings. |
 | DR-6 | closed | The model bench (helm/model_bench.py) takes every parameter of the Verilog-A model from block runs at the corner: the unit current from one hc_cell fed by hc_bias (run unit), the sink's current for 64 bench units (run sink), and the gains of each half in each range, the output at zero input and the output conductance from hc_amp with both mirrors (run amp). Its log (command.log in each corner's folder) names the block run behind each parameter, and the whole-circuit sweep enters only the comparison. The model agrees with the extracted core within 0.0088 to 0.0094 LSB at the four corners (signoff, model_agreement, limit 0.3 LSB). The planted fault replica_one_short fails the row at 1.012 to 1.016 LSB (signoff, faults). |
-| DR-7 | closed for CI time; the sweep stays open | The linearity bench runs two DC sweeps of 128 codes a sample with continuation. One nominal sample (both sweeps) at each corner, eight runs side by side on the 8-core machine (`signoff sim CONFIG linearity --corner C --samples 0 -j 1`), took on the schematic and on the extracted core: 217 and 190 s at tt, 299 and 313 s at ff_hot, 320 and 340 s at ss_hot; at ss_cold the low-range sweep alone had not finished after 27 minutes (about 20 fallbacks) and the runs were stopped. Of the 256 points of a sample, about 48 fall back to gmin stepping at tt, 76 at ff_hot and 115 at ss_hot. A fallback costs about 500 Newton iterations (2.5 s) at tt; at ss_cold the iterations after a failed point take about 0.26 s each against 4.6 ms, so one fallback costs minutes. The cause and three groups of attempts that did not make it faster are in doc/design-notes.md; the 30 mismatch samples run at tt only, where a range takes 95 to 110 s with eight samples side by side. The planted circuit fault is aimed at function_tt (17 s in signoff) and the layout fault at a block row (3 s in core). signoff of helm_current.toml took 21.4 minutes with the crossings sharing the machine. `.ci/run` on a clean clone with an empty HOME, on commit 7f279c0, took 1078 s (signoff spec check of helm_current.toml 1039 s, its fault 19 s, core.toml about 15 s), within the plan's 20 minutes. The sweep itself stays at 95 to 170 s a range, and sweep_time stands in signoff/pending. |
+| DR-7 | closed for CI time; the sweep stays open | The linearity bench runs two DC sweeps of 128 codes a sample with continuation. One nominal sample (both sweeps) at each corner, eight runs side by side on the 8-core machine (`signoff sim CONFIG linearity --corner C --samples 0 -j 1`), took on the schematic and on the extracted core: 217 and 190 s at tt, 299 and 313 s at ff_hot, 320 and 340 s at ss_hot; at ss_cold the low-range sweep alone had not finished after 27 minutes (about 20 fallbacks) and the runs were stopped. Of the 256 points of a sample, about 48 fall back to gmin stepping at tt, 76 at ff_hot and 115 at ss_hot. A fallback costs about 500 Newton iterations (2.5 s) at tt; at ss_cold the iterations after a failed point take about 0.26 s each against 4.6 ms, so one fallback costs minutes. The cause and three groups of attempts that did not make it faster are in doc/design-notes.md; the 30 mismatch samples run at tt only, where a range takes 95 to 110 s with eight samples side by side. The planted circuit fault is aimed at function_tt (17 s in signoff) and the layout fault at a block row (3 s in core). signoff of helm_current.toml took 21.4 minutes with the crossings sharing the machine. `.ci/run` on a clean clone with an empty HOME, on commit 7f279c0, took 1078 s (signoff spec check of helm_current.toml 1039 s, its fault 19 s, core.toml about 15 s), within the plan's 20 minutes. With the model bench and its fault, on commit d832fa9, it took 1178 s (spec check 932 s, the two faults 222 s); the model bench's transistor sweeps there took 73 s at tt, 125 s at ff_hot, 130 s at ss_hot and 201 s at ss_cold, four chunks side by side. The sweep itself stays at 95 to 170 s a range, and sweep_time stands in signoff/pending. |
 | DR-8 | closed | ss_hot is a locked corner. The settle bench takes its final values from DC operating points at codes 127 and 0 in the same deck, and the slowest 0 -> 127 step is 288 ns at ss_hot on the extracted core (signoff). The test `test_window_that_ends_too_early_does_not_pass` in tests/test_measure.py shows that a window that ends before the signal settles gives no time. |
 | DR-9 | closed | Every device whose gate swings rail to rail is at the kit's rated length or longer. The list follows. doc/datasheet.md states the 0.3 V overstress at 3.6 V under its operating conditions. |
 | R2-1 | closed | `layout/rules.py` measures LU.b on every part of every N+ area and the wide-metal spacing on the GDS of hc_amp, hc_omirror_p and hc_omirror_n in `make test` and finds no violation. Its cases (tests/test_rules.py) fail an N+ area 25 um from the nearest tie, a strip partly out of reach, and a wide Metal2 line with 0.21 um beside it, and pass the same shapes drawn to the rule. |
 | R3-1 | closed | The fault tests/faults/replica_one_short.patch starts the generator's replica loop at 1, so the replica holds 63 units and every code of both ranges moves by one LSB: a pure offset, which a model fitted to the whole curve would absorb. No parameter bench holds the array or the replica, so the model misses the shift and model_agreement fails at 1.012 to 1.016 LSB at the four corners; without the patch the row is met at 0.009 LSB (signoff, faults). |
-| R3-2 | open for the sweep | The sweep is not faster (DR-7); the attempts and their figures are in doc/design-notes.md. KLU, the fourth attempt, made the ss_cold sweep finish (440 to 530 s a range) and the model bench use it; the linearity bench keeps Sparse, since KLU stopped one of its samples. CI with the drawn core extracted took 1078 s on a clean clone, within the 20 minutes that the finding feared would be passed. |
+| R3-2 | open for the sweep | The sweep is not faster (DR-7); the attempts and their figures are in doc/design-notes.md. KLU, the fourth attempt, made the ss_cold sweep finish (440 to 530 s a range) and the model bench use it; the linearity bench keeps Sparse, since KLU stopped one of its samples. CI with the drawn core extracted took 1078 s on a clean clone, and 1178 s with the model bench and its fault (commit d832fa9), within the 20 minutes that the finding feared would be passed. |
 | R3-3 | closed | One models configuration holds every row. Before the layout keys, on the schematic, the 30 samples gave zero-code -0.49 to +0.41 LSB (low) and -0.43 to +0.37 LSB (high), worst DNL 0.112 and 0.112 LSB and worst INL (low) 0.115 LSB (`signoff sim` of the configuration without its `[[cell]]` entries); after them, on the extracted core, -0.42 to +0.43, -0.35 to +0.35, 0.112, 0.112 and 0.109 LSB (signoff). The samples differ because each extracted finger draws its own mismatch. |
 | R3-4 | closed | The NMOS segment fingers are drawn at 14.97 um against the diode's 15.00 um. The row trim_n holds the drawn ratio (both drains at the diode's level) at -0.204 % at every corner and crossing, within -0.3 to -0.1 %, and the planted fault lost_segment_trim (fingers at 15.00 um) fails it while LVS still matches (core). eps_n is 0.102 to 0.333 % over the four corners, within its row. |
 | R3-5 | closed | 50 fF on X and 30 fF on dp, dn and iout are cap_cpara in spice/helm_current.spice; the drawn cells lost their estimated loads. |
