@@ -77,7 +77,8 @@ amplifier: netlists
 	$(PYTHON) -m helm.gmid --tradeoff --mismatch 30 --checks
 
 # datasheet records, off CI: output compliance and supply at the four corners, and the
-# mismatch figures over 300 samples at tt; results are quoted in doc/datasheet.md
+# mismatch figures over 300 samples at tt with their mean, sigma and failed samples; results are
+# quoted in doc/datasheet.md
 compliance: netlists array layout
 	@mkdir -p build/records
 	signoff sim signoff/helm_current.toml compliance -j $(JOBS) | tee build/records/compliance.txt
@@ -86,6 +87,8 @@ mismatch300: netlists array layout
 	@mkdir -p build/records
 	signoff sim signoff/helm_current.toml zero --samples 300 -j $(JOBS) | tee build/records/zero300.txt
 	signoff sim signoff/helm_current.toml linearity --samples 300 -j $(JOBS) | tee build/records/mismatch300.txt
+	$(PYTHON) -m helm.records build/signoff/helm_current.sim.zero/spec/zero \
+	    build/signoff/helm_current.sim.linearity/spec/linearity | tee build/records/mismatch300_summary.txt
 
 clean:
 	rm -rf build

@@ -66,6 +66,8 @@ The runs are:
 | Zero-code output, mean -/+ 3 sigma, high range | -0.35 to +0.35 LSB | extracted core | signoff | +-1 LSB (stretch +-0.5) |
 | Worst DNL, 30 samples, low and high range | 0.112 and 0.112 LSB | extracted core | signoff | 0.5 LSB |
 | Worst endpoint INL, low range, 30 samples | 0.109 LSB | extracted core | signoff | 1 LSB (stretch 0.5) |
+| Worst DNL and INL (low), 299 of 300 samples | 0.205 and 0.137 LSB; sample 148 did not simulate to the end | extracted core | `make mismatch300` (doc/datasheet.md) | 0.5 and 1 LSB |
+| Zero-code output, low and high range, 300 samples | mean + 3 sigma 0.493 and 0.405 LSB; one sample at +0.550 LSB (low) | extracted core | `make mismatch300` | +-1 LSB (stretch +-0.5) |
 | Zero-code output, low range, before the layout keys | -0.49 to +0.41 LSB | schematic | schematic mismatch | +-1 LSB |
 | Zero-code output, high range, before the layout keys | -0.43 to +0.37 LSB | schematic | schematic mismatch | +-1 LSB |
 | Worst DNL and INL (low), before the layout keys | 0.112 and 0.115 LSB | schematic | schematic mismatch | 0.5 and 1 LSB |
@@ -128,7 +130,7 @@ and LVS.
 | spice/ | helm_current.spice (hand-written top level), hc_array.spice and its generator gen_array.py |
 | model/ | helm_current.va, the Verilog-A model |
 | benches/ | ngspice decks of the benches |
-| helm/ | Python: measurements (measure.py), bench post-processing, the model bench (model_bench.py), the datasheet plots (plots.py), gm/ID design procedure (gmid.py) |
+| helm/ | Python: measurements (measure.py), bench post-processing, the model bench (model_bench.py), the datasheet plots (plots.py), the mismatch records (records.py), gm/ID design procedure (gmid.py) |
 | signoff/ | helm_current.toml (every row, whole circuit), core.toml (the drawn blocks), the locked limits, the pending list |
 | crossings/ | the corners beyond the locked four and the configurations that add them (off CI) |
 | tests/ | pytest; cases/ own inputs, faults/ planted patches |

@@ -13,7 +13,8 @@ supply of 3.0 to 3.6 V at -40 to 85 C.
 
 - 7-bit code, zero at code 64, both polarities from one output pin
 - 1 uA or 5 uA LSB, range ratio 5.000 +- 0.001 over the corners
-- DNL 0.11 LSB and endpoint INL 0.11 LSB at worst over 30 mismatch samples
+- DNL 0.11 LSB and endpoint INL 0.11 LSB at worst over 30 mismatch samples (0.21 and 0.14 LSB
+  over 299)
 - settles to 0.5 LSB within 288 ns (0 -> 127) and 454 ns (127 -> 0), high range
 - 1.69 mW at 3.3 V, 27 C
 - a Verilog-A model (model/helm_current.va) within 0.01 LSB of the transistors at every corner
@@ -78,7 +79,7 @@ each code and range pin is driven through 1 kohm; iout feeds the summing node, a
 | model | the model bench inside spec (helm/model_bench.py), and so inside the same CI run | block runs for the parameters, then the Verilog-A model and the extracted core over 128 codes in both ranges at the four corners |
 | core | `signoff run signoff/core.toml` (the commit that added the drawn core) | each drawn block alone, extracted, at the four corners |
 | compliance | `make compliance JOBS=3` | the extracted core at the four corners, output node and supply swept |
-| zero300 | the first line of `make mismatch300`: `signoff sim signoff/helm_current.toml zero --samples 300 -j 3` | the zero-code output of 300 mismatch samples at tt, extracted core |
+| mismatch300 | `make mismatch300 JOBS=8` (records below) | the zero-code output of 300 mismatch samples and the DNL and INL of 300 more runs of the same samples at tt, extracted core |
 | oppoints | `signoff sim signoff/helm_current.toml oppoints --schematic` (the commit that added the drawn core) | every current-carrying device at codes 0, 64, 127, both ranges, four corners, schematic |
 | crossings | `make crossings` (doc/crossings.md) | transfer and settle at eight crossings beyond the locked corners, extracted core |
 
@@ -98,8 +99,10 @@ says so. LSB is 1 uA (low range) or 5 uA (high range); span is 127 LSB.
 | Zero-code output, nominal | code 64, both ranges, no mismatch | -0.025 | +0.001 | +0.002 LSB | | spec, transfer, extracted core |
 | Zero-code output, low range | code 64, mean -/+ 3 sigma of 30 samples, tt | -0.419 | | +0.429 LSB | +-1 LSB (stretch +-0.5) | spec, linearity, extracted core |
 | Zero-code output, high range | same | -0.349 | | +0.348 LSB | +-1 LSB (stretch +-0.5) | spec, linearity, extracted core |
-| Zero-code output, low range, 300 samples | code 64, tt; mean 0.019, sigma 0.158 LSB | -0.455 (mean - 3 sigma) | | +0.493 (mean + 3 sigma) LSB | (stretch +-0.5) | zero300, extracted core |
-| Zero-code output, high range, 300 samples | code 64, tt; mean 0.011, sigma 0.132 LSB | -0.384 | | +0.405 LSB | (stretch +-0.5) | zero300, extracted core |
+| Zero-code output, low range, 300 samples | code 64, tt; mean 0.019, sigma 0.158 LSB | -0.455 (mean - 3 sigma) | | +0.493 (mean + 3 sigma) LSB | (stretch +-0.5) | mismatch300, extracted core |
+| Zero-code output, high range, 300 samples | code 64, tt; mean 0.011, sigma 0.132 LSB | -0.384 | | +0.405 LSB | (stretch +-0.5) | mismatch300, extracted core |
+| DNL, worst of all codes, 299 samples | each range, tt | 0.011 | 0.063 (mean) | 0.205 LSB | 0.5 LSB | mismatch300, extracted core |
+| Endpoint INL, worst of all codes, 299 samples | low range, tt | 0.027 | 0.067 (mean) | 0.137 LSB | 1 LSB (stretch 0.5) | mismatch300, extracted core |
 | DNL, worst of all codes | 30 samples at tt, each range | 0.016 | 0.054 (median) | 0.112 LSB | 0.5 LSB | spec, linearity, extracted core |
 | Endpoint INL, worst of all codes, low range | 30 samples at tt | 0.031 | 0.063 (median) | 0.109 LSB | 1 LSB (stretch 0.5) | spec, linearity, extracted core |
 | Endpoint INL, high range | 30 samples at tt | | | 0.111 LSB | | spec, linearity, extracted core |
@@ -131,12 +134,28 @@ budget, with M3 still in saturation; that case stands open in signoff/pending.
 
 ## Records too long for CI
 
-- `make mismatch300` runs the zero bench over 300 samples (zero300 above; every sample
-  simulated), then the linearity bench over 300 samples for DNL and INL. The
-  second part was not run: at two 128-code sweeps a sample it needs about 15 CPU-hours. The DNL
-  and INL figures above are the 30 samples of the spec run. Of the 300 zero-code samples, one
-  (sample 291, +0.550 LSB, low range) lies outside the stretch bound of +-0.5 LSB; mean + 3 sigma
-  is +0.493 LSB, 0.007 LSB inside it. Samples 1 to 30 give the spec run's figures exactly.
+- `make mismatch300` (run with JOBS=8 on commit 469e01f's circuit, 117 minutes on 8 cores) runs
+  the zero bench over 300 samples, then the linearity bench over 300 samples, then
+  `python3 -m helm.records` on both run folders for mean, sigma and abs(mean) + 3 sigma. Its record
+  (build/records/mismatch300_summary.txt), in LSB:
+
+  | Figure | Samples | Mean | Sigma | abs(mean) + 3 sigma | Least | Greatest | Limit |
+  |---|---|---|---|---|---|---|---|
+  | Zero-code, low range (zero bench) | 300 | 0.0189 | 0.1579 | 0.4927 | -0.4728 (88) | 0.5497 (291) | +-1 (stretch +-0.5) |
+  | Zero-code, high range (zero bench) | 300 | 0.0106 | 0.1316 | 0.4054 | -0.4320 (43) | 0.3435 (297) | +-1 (stretch +-0.5) |
+  | Worst DNL, low range | 299 | 0.0627 | 0.0306 | 0.1545 | 0.0106 (220) | 0.2050 (50) | 0.5 every sample |
+  | Worst DNL, high range | 299 | 0.0627 | 0.0306 | 0.1545 | 0.0106 (220) | 0.2050 (50) | 0.5 every sample |
+  | Worst endpoint INL, low range | 299 | 0.0667 | 0.0204 | 0.1279 | 0.0267 (287) | 0.1372 (49) | 1 every sample (stretch 0.5) |
+  | Worst endpoint INL, high range | 299 | 0.0670 | 0.0196 | 0.1259 | 0.0280 (233) | 0.1379 (50) | |
+
+  Failures, written down as found: the linearity sweep of sample 148 stopped in the low range at
+  code 45 ("timestep too small, trouble with node iref" after gmin and source stepping failed), so
+  DNL and INL have 299 samples; signoff sim therefore printed no row statistics for the linearity
+  bench, only the failed run. The zero bench solved sample 148 (the operating point at code 64 is
+  not a sweep). Sample 291's zero-code output in the low range, +0.550 LSB, lies outside the
+  stretch bound of +-0.5 LSB, while mean + 3 sigma (0.493 LSB) lies inside it. Every DNL and INL
+  of the 299 samples meets its limit and its stretch bound. Samples 1 to 30 give the spec run's
+  figures exactly.
 - `make crossings` is recorded in doc/crossings.md.
 - `make compliance` took 25 minutes at the four corners with three runs side by side, most of it
   ss_cold.
@@ -191,7 +210,7 @@ DNL and endpoint INL of the 30 mismatch samples at tt (run spec).
 
 ![Zero-code histogram](plots/zero_hist.png)
 
-Zero-code output of the 300 mismatch samples at tt (run zero300).
+Zero-code output of the 300 mismatch samples at tt (run mismatch300, zero bench).
 
 ![Settling](plots/settle.png)
 
@@ -219,4 +238,4 @@ run core: hc_amp 2020 um2, hc_omirror_p 4576 um2, hc_omirror_n 8722 um2.
   (signoff/pending: sweep_time; four groups of attempts in doc/design-notes.md).
 - At three crossings the smallest Vds - Vdsat is below the design's 0.1 V budget
   (signoff/pending: headroom_crossings).
-- The 300-sample DNL and INL record was not run (above).
+- One of the 300 linearity samples (148) did not simulate to the end (above).

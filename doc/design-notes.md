@@ -175,3 +175,13 @@ solve; every such retry is written in its log.
 Sweeping each code twice, so that the first visit of a code starts from its neighbour's solution
 with no extrapolation, gave the same 11 fallbacks on the steps 16 to 40 at tt (6141 iterations
 against 6091).
+
+## One linearity sample of 300 did not finish
+
+In `make mismatch300` the linearity sweep of mismatch sample 148 stopped in the low range at code
+45: the fallback's dynamic gmin stepping, true gmin stepping and source stepping failed, and the
+transient operating point that ngspice tries last ran out of time step at node iref. This is the
+failure that KLU met at sample 1 (above), here with Sparse; the 30 samples of CI do not meet it,
+and the zero bench, which takes one operating point at code 64, solved the same sample. It was
+not fixed: the sample stands in the record as failed (doc/datasheet.md), and a cure belongs with
+the sweep's other convergence work (signoff/pending: sweep_time).
