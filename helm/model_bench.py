@@ -32,7 +32,7 @@ from pathlib import Path
 
 import numpy as np
 
-from helm import measure
+from helm import measure, post
 
 ROOT = Path.cwd()
 CODES = measure.CODES
@@ -86,6 +86,10 @@ def run_deck(folder, name, text):
                 raise BenchError(f"{log}: unreadable result line {line.strip()!r}") from None
     if code != 0:
         raise BenchError(f"{deck.name}: ngspice exited {code}; see {log}")
+    try:
+        post.no_transient_op(log)
+    except ValueError as error:
+        raise BenchError(f"{deck.name}: {error}") from None
     return results
 
 
@@ -216,15 +220,8 @@ def sink_deck(unit, x_level):
 
 # ---- whole-circuit and model sweeps ----
 
-DRIVERS = "\n".join(
-    [".param supply_level={vdd}", "vcode code 0 dc 0"]
-    + [
-        f"bdrive_b{bit} drive_b{bit} 0 v = supply_level * (floor((v(code) + 0.5) / {2 ** bit})"
-        f" - 2 * floor((v(code) + 0.5) / {2 ** (bit + 1)}))"
-        for bit in range(7)
-    ]
-    + ["vdrive_rng drive_rng 0 dc {%s}"]
-)
+# the code decoder of the linearity bench, and the range driver
+DRIVERS = f".include {ROOT / 'benches/code_drivers.inc'}\nvdrive_rng drive_rng 0 dc {{%s}}"
 
 
 def sweep_deck(title, body, rng, first, last, klu):
@@ -283,10 +280,11 @@ def sweep_chunk(folder, title, body, rng, first, last, klu):
 def sweep_job(folder, title, body, rng, first, last, klu, log):
     """One chunk of codes; where KLU stops a sweep, each code of the chunk again on its own.
 
-    KLU can stop where a gmin-stepping fallback meets a singular matrix (doc/design-notes.md).
-    The chunk is then run again one code at a time, each from a fresh operating point, with KLU
-    and, where that fails too, with Sparse. Each retry is logged; a code that fails both ends
-    the bench.
+    KLU can stop where a gmin-stepping fallback meets a singular matrix, and a point can be
+    solved only by ngspice's last fallback, a transient from zero (doc/design-notes.md). The
+    chunk is then run again one code at a time, each from a fresh operating point, with KLU and,
+    where that fails too, with Sparse. Each retry is logged; a code that fails both ends the
+    bench.
     """
     try:
         return sweep_chunk(folder, title, body, rng, first, last, klu)

@@ -2,6 +2,20 @@
 
 import os
 import sys
+from pathlib import Path
+
+# ngspice's note when gmin and source stepping have failed and it falls back to a transient from
+# zero, which can settle in a state that no DC solution holds
+TRANSIENT_OP = "Transient op started"
+
+
+def no_transient_op(log):
+    """Fail when the ngspice log shows a point solved only by the transient operating point."""
+    log = Path(log)
+    if not log.is_file():
+        raise ValueError(f"{log}: no such file")
+    if TRANSIENT_OP in log.read_text(errors="replace"):
+        raise ValueError(f"{log}: a point was solved only by the transient operating point")
 
 
 def run(name, figures):

@@ -1,4 +1,7 @@
-"""Figures of the linearity bench from the two sweeps that its deck wrote."""
+"""Figures of the linearity bench from the two sweeps that its deck wrote.
+
+A sweep with a point that only the transient operating point solved gives no figures.
+"""
 
 import sys
 from pathlib import Path
@@ -9,6 +12,7 @@ RANGES = (("low", 1e-6), ("high", 5e-6))
 
 
 def figures(folder):
+    post.no_transient_op(Path(folder) / "run.log")
     found = {}
     for name, lsb in RANGES:
         current = measure.read_sweep(Path(folder) / f"linearity_{name}.txt")

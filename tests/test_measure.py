@@ -40,9 +40,11 @@ def run_post(module, folder):
     return done, figures
 
 
-def place(folder, **files):
+def place(folder, run_log=None, **files):
     for target, case in files.items():
         shutil.copy(CASES / case, folder / f"{target}.txt")
+    if run_log:
+        shutil.copy(CASES / run_log, folder / "run.log")
     return folder
 
 
@@ -230,7 +232,8 @@ def test_settling_needs_a_positive_band():
 
 def test_post_linearity_known(tmp_path):
     done, figures = run_post("helm.post_linearity",
-                             place(tmp_path, linearity_low="sweep_low_known.txt", linearity_high="sweep_high_known.txt"))
+                             place(tmp_path, run_log="run_clean.log",
+                                   linearity_low="sweep_low_known.txt", linearity_high="sweep_high_known.txt"))
     assert done.returncode == 0, done.stderr
     expected = {"dnl_low_lsb": 0.45, "inl_low_lsb": 0.45, "zero_low_lsb": 0.2,
                 "dnl_high_lsb": 0.35, "inl_high_lsb": 0.35, "zero_high_lsb": -0.4}
@@ -243,8 +246,13 @@ def test_post_linearity_known(tmp_path):
     ({"linearity_low": "sweep_low_known.txt", "linearity_high": "sweep_garbled.txt"}, "row 4 has 5 values"),
     ({"linearity_low": "sweep_cut_number.txt", "linearity_high": "sweep_high_known.txt"}, "not numbers"),
     ({"linearity_low": "sweep_empty.txt", "linearity_high": "sweep_high_known.txt"}, "empty"),
+    ({"linearity_low": "sweep_low_known.txt", "linearity_high": "sweep_high_known.txt", "run_log": None},
+     "run.log: no such file"),
+    ({"linearity_low": "sweep_low_known.txt", "linearity_high": "sweep_high_known.txt",
+      "run_log": "run_transient_op.log"}, "only by the transient operating point"),
 ])
 def test_post_linearity_fails_on_bad_input(tmp_path, files, message):
+    files = {"run_log": "run_clean.log", **files}
     done, figures = run_post("helm.post_linearity", place(tmp_path, **files))
     assert done.returncode != 0
     assert message in done.stderr

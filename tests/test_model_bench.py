@@ -146,3 +146,11 @@ def test_code_that_fails_both_solvers_ends_the_bench(tmp_path, monkeypatch):
     monkeypatch.setattr(model_bench, "sweep_chunk", chunk)
     with pytest.raises(model_bench.BenchError):
         model_bench.sweep_job(tmp_path, "transistor sweep", "", "low", 4, 6, True, lambda text: None)
+
+
+def test_point_solved_only_by_the_transient_fallback_is_refused(tmp_path):
+    # a deck whose log carries ngspice's note of the transient operating point, as a fallback prints it
+    deck = ("* fallback\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"Note: Transient op started\"\n"
+            "let result_level = v(a)\nprint result_level\nquit 0\n.endc\n.end\n")
+    with pytest.raises(model_bench.BenchError, match="transient operating point"):
+        model_bench.run_deck(tmp_path, "fallback", deck)

@@ -156,6 +156,9 @@ budget, with M3 still in saturation; that case stands open in signoff/pending.
   stretch bound of +-0.5 LSB, while mean + 3 sigma (0.493 LSB) lies inside it. Every DNL and INL
   of the 299 samples meets its limit and its stretch bound. Samples 1 to 30 give the spec run's
   figures exactly.
+  In sample 209 one point of the sweep was solved only by ngspice's transient operating point;
+  the record above counts it. The linearity post script now refuses such a sweep
+  (doc/design-notes.md), so a rerun of the target would list sample 209 as failed as well.
 - `make crossings` is recorded in doc/crossings.md.
 - `make compliance` took 25 minutes at the four corners with three runs side by side, most of it
   ss_cold.

@@ -185,3 +185,16 @@ failure that KLU met at sample 1 (above), here with Sparse; the 30 samples of CI
 and the zero bench, which takes one operating point at code 64, solved the same sample. It was
 not fixed: the sample stands in the record as failed (doc/datasheet.md), and a cure belongs with
 the sweep's other convergence work (signoff/pending: sweep_time).
+
+## Points held only by the transient fallback
+
+Reviewing the logs of the CI run on c282300 found one point of the model bench's transistor sweep
+(ff_hot, low range, chunk 32 to 63) that ngspice solved only with its last fallback, a transient
+from zero, after dynamic gmin, true gmin and source stepping had failed; in the 300-sample record,
+sample 209 of the linearity bench had one such point. A transient from zero can settle where no
+DC solution holds, so such a point is not a measurement. The model bench now refuses any deck
+whose log shows that fallback and runs the chunk again code by code: at ff_hot code 54 needed
+Sparse, and the model error stayed at 0.0094 LSB (`signoff sim signoff/helm_current.toml model
+--corner ff_hot`). The linearity post script refuses such a sweep as well; the 30 CI samples have
+none. The transfer, power and amp_ri benches take single operating points with no post script,
+and their logs in CI show no such fallback; they have no check of their own yet.
