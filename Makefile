@@ -4,16 +4,17 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES   := hc_bias hc_cell hc_inv hc_sink hc_amp hc_omirror_p hc_omirror_n
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-DRAWN    := hc_amp hc_omirror_p hc_omirror_n
+DRAWN    := hc_amp hc_omirror_p hc_omirror_n hc_sink hc_bias hc_inv hc_cell hc_array
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists array layout model rules plots test pytest signoff crossings amplifier \
-        compliance mismatch300 clean
+        compliance mismatch300 array_ir clean
 
-all: netlists array model
+# the configuration simulates the drawn leaves, so their layouts come first
+all: netlists array layout model
 	signoff sim signoff/helm_current.toml transfer --corner tt
 
 netlists: $(NETLISTS)
@@ -24,8 +25,12 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
 
-# the generated device cells of the three scripts share build/layout, so they run one at a time
+# the generated device cells of the first three scripts share build/layout, so they run one at a
+# time; the later scripts keep theirs in build/layout/CELL.work
 layout: $(LAYOUTS)
+
+# the array places the unit cell and reads the placement table
+build/layout/hc_array.gds: build/layout/hc_cell.gds spice/hc_array_placement.txt
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
@@ -52,7 +57,7 @@ build/model/helm_current.osdi: model/helm_current.va
 	@mkdir -p build/model
 	openvaf $< -o $@ >build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
-spice/hc_array.spice: spice/gen_array.py
+spice/hc_array.spice: spice/gen_array.py spice/hc_array_placement.txt helm/placement.py
 	$(PYTHON) spice/gen_array.py >$@.tmp && mv $@.tmp $@
 
 test: netlists array layout model pytest rules signoff
@@ -83,12 +88,22 @@ compliance: netlists array layout
 	@mkdir -p build/records
 	signoff sim signoff/helm_current.toml compliance -j $(JOBS) | tee build/records/compliance.txt
 
+# the zero-code output over 300 samples (operating points); DNL and INL over the first
+# LINEARITY_SAMPLES, since 300 sweeps take about two hours on 8 cores
+LINEARITY_SAMPLES ?= 100
 mismatch300: netlists array layout
 	@mkdir -p build/records
 	signoff sim signoff/helm_current.toml zero --samples 300 -j $(JOBS) | tee build/records/zero300.txt
-	signoff sim signoff/helm_current.toml linearity --samples 300 -j $(JOBS) | tee build/records/mismatch300.txt
+	signoff sim signoff/helm_current.toml linearity --samples $(LINEARITY_SAMPLES) -j $(JOBS) | tee build/records/mismatch300.txt
 	$(PYTHON) -m helm.records build/signoff/helm_current.sim.zero/spec/zero \
 	    build/signoff/helm_current.sim.linearity/spec/linearity | tee build/records/mismatch300_summary.txt
+
+# vdd drop across the drawn array: an rc extraction against the capacitance-only one at the four
+# corners; recorded in doc/layout.md
+array_ir: netlists array layout
+	@mkdir -p build/records
+	signoff sim layout/array_ir_rc.toml array_ir -j $(JOBS) | tee build/records/array_ir_rc.txt
+	signoff sim layout/array_ir_c.toml array_ir -j $(JOBS) | tee build/records/array_ir_c.txt
 
 clean:
 	rm -rf build

@@ -1,5 +1,4 @@
 * helm-current amplifier input resistance at x, code 64, both ranges, small signal
-.include spice/hc_array.spice
 .include spice/helm_current.spice
 .include benches/environment.inc
 

@@ -1,5 +1,4 @@
 * helm-current compliance: output current against output voltage and supply, codes 0, 64, 127, both ranges, DC
-.include spice/hc_array.spice
 .include spice/helm_current.spice
 .include benches/environment.inc
 

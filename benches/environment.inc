@@ -3,7 +3,11 @@
 * supply, mid level and reference
 vsupply vdd 0 {vdd}
 vmidlevel mid 0 {vmid}
-ireference iref 0 10u
+* The sink gives out below 0.3 V, as a transistor sink would. An ideal one drags iref hundreds
+* of volts below ground whenever ngspice loses the operating point, and the transient fallback
+* then stops on "trouble with node iref" (doc/design-notes.md). At iref's level in operation
+* (about 2 V) the tanh is exactly 1.
+bireference iref 0 i = 10u * (0.5 + 0.5 * tanh((v(iref) - 0.3) / 0.05))
 rreference iref 0 50meg
 creference iref 0 1p
 

@@ -1,5 +1,4 @@
 * helm-current linearity: all 128 codes in both ranges, DC, one mismatch sample
-.include spice/hc_array.spice
 .include spice/helm_current.spice
 .include benches/environment.inc
 

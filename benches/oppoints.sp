@@ -1,5 +1,4 @@
 * helm-current operating points: codes 0, 64 and 127, both ranges, Vds against Vdsat
-.include spice/hc_array.spice
 .include spice/helm_current.spice
 .include benches/environment.inc
 

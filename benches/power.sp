@@ -1,5 +1,4 @@
 * helm-current power: idle at code 64, high range, transient
-.include spice/hc_array.spice
 .include spice/helm_current.spice
 .include benches/environment.inc
 

@@ -1,5 +1,4 @@
 * helm-current settling: code 0 -> 127 and 127 -> 0, high range, transient
-.include spice/hc_array.spice
 .include spice/helm_current.spice
 .include benches/environment.inc
 

@@ -1,5 +1,4 @@
 * helm-current transfer: codes 0, 64 and 127 in both ranges, DC
-.include spice/hc_array.spice
 .include spice/helm_current.spice
 .include benches/environment.inc
 

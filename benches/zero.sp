@@ -1,5 +1,4 @@
 * helm-current zero: output at code 64 in both ranges, DC, one mismatch sample
-.include spice/hc_array.spice
 .include spice/helm_current.spice
 .include benches/environment.inc
 

@@ -251,10 +251,8 @@ def sweep_deck(title, body, rng, first, last, klu):
     ])
 
 
-TRANSISTORS = "\n".join([
-    f".include {ROOT / 'spice/hc_array.spice'}",
-    f".include {ROOT / 'spice/helm_current.spice'}",
-])
+# the array is a listed cell, so $SIGNOFF_NETLIST already holds it (extracted where it is drawn)
+TRANSISTORS = f".include {ROOT / 'spice/helm_current.spice'}"
 
 
 def model_body(params):

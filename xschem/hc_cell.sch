@@ -68,12 +68,3 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l13 lab=cascode_drain}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l14 lab=off}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l15 lab=dump}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l16 lab=vdd}
-
-T {x bus share: about 10 um of Metal2 a cell, to dump (vss in the array)} -240 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -200 140 0 0 {name=C1
-model=cparasitic
-C=1.5f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -200 110 0 1 {name=l17 lab=x}
-C {devices/lab_pin.sym} -200 170 0 1 {name=l18 lab=dump}

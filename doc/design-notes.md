@@ -198,3 +198,35 @@ Sparse, and the model error stayed at 0.0094 LSB (`signoff sim signoff/helm_curr
 --corner ff_hot`). The linearity post script refuses such a sweep as well; the 30 CI samples have
 none. The transfer, power and amp_ri benches take single operating points with no post script,
 and their logs in CI show no such fallback; they have no check of their own yet.
+
+## Samples 148 and 209 solved, and the cause: the bench's ideal reference sink
+
+Both samples were rebuilt by hand as they ran in the 300-sample record: the linearity deck that
+signoff wrote for mismatch sample 1 on commit 33a52da, with the array of that commit and
+`.option seed=148` (or 209), run with ngspice in a folder of its own at tt. The plain sweep
+stopped exactly as recorded: sample 148 at code 45 of the low range ("Timestep too small; vcode =
+45: trouble with node iref") after dynamic gmin, true gmin and source stepping failed, and sample
+209 held one point of the low range by the transient fallback. Each was then solved two other ways:
+
+| Sample | Way | Points by transient fallback | DNL low, high (LSB) | INL low (LSB) | Zero-code low, high (LSB) | Time |
+|---|---|---|---|---|---|---|
+| 148 | a fresh operating point at each code | 0 of 256 | 0.068, 0.068 | 0.080 | +0.183, +0.137 | 7 min 55 s |
+| 148 | the sweep, reference sink with compliance | 0 | 0.068, 0.068 | 0.079 | +0.183, +0.137 | 2 min 50 s |
+| 209 | a fresh operating point at each code | 0 of 256 | 0.036, 0.036 | 0.046 | +0.017, -0.075 | 8 min 35 s |
+| 209 | the sweep, reference sink with compliance | 0 | 0.036, 0.036 | 0.045 | +0.017, -0.075 | 2 min 31 s |
+
+The curves of the two ways agree within 2.8 nA at every code (within reltol at 64 uA), and sample
+209's plain sweep, whose fallback point held, gives the same figures. So the circuit works in both
+samples, with DNL, INL and zero-code well inside the rows.
+
+The cause is the bench, not the circuit. The reference was an ideal 10 uA sink from iref to
+ground, with 50 Mohm and 1 pF across it. When a point's Newton iteration fails, gmin and source
+stepping start from states in which the reference mirror does not conduct, and nothing but the
+50 Mohm holds iref: the ideal sink drags it hundreds of volts below ground, where the PSP model of
+the reference switch M3 cannot be solved, and the transient fallback from zero meets the same node
+on its way up. A transistor sink stops sinking once it runs out of headroom. The bench's sink now
+does so too: its current is 10 uA x (1 + tanh((V(iref) - 0.3 V) / 50 mV)) / 2, which is exactly
+10 uA at iref's level in operation (1.9 to 2.7 V over the corners), so every converged point is
+unchanged (transfer at tt: the same figures within 4e-8 %). With it both samples sweep to the end
+with no transient fallback (the "compliance" rows above). The number of gmin fallbacks is the same
+(62 in sample 209), so the sweep is no faster in the ordinary case, and sweep_time stays pending.
