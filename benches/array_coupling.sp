@@ -25,7 +25,7 @@ rxinput x_meter x 1.7k
 xcx x vss cparasitic c=50f
 
 * every code pin steps 0 -> 1 at 100 ns with a 2 ns edge, through 1 kohm
-.param step_at=100n edge=2n stop_at=1.6u
+.param step_at=100n edge=2n stop_at=700n
 vstep step 0 dc 0 pwl(0 0 {step_at} 0 {step_at+edge} 1)
 bdrive drive 0 v = {vdd} * v(step)
 rb6 drive b6 1k
@@ -52,7 +52,7 @@ end
 let const.final_current = -i(vxmeter)
 alter vstep dc = 0
 
-tran 1n 1.6u
+tran 1n 700n
 let found = length(time)
 if found = 0
   echo "array_coupling: the transient did not run"
@@ -63,12 +63,12 @@ end
 meas tran vbp_before find v(vbp) at=95n
 meas tran vbpc_before find v(vbpc) at=95n
 meas tran rep_before find v(rep) at=95n
-meas tran vbp_top max v(vbp) from=100n to=1.6u
-meas tran vbp_bottom min v(vbp) from=100n to=1.6u
-meas tran vbpc_top max v(vbpc) from=100n to=1.6u
-meas tran vbpc_bottom min v(vbpc) from=100n to=1.6u
-meas tran rep_top max v(rep) from=100n to=1.6u
-meas tran rep_bottom min v(rep) from=100n to=1.6u
+meas tran vbp_top max v(vbp) from=100n to=700n
+meas tran vbp_bottom min v(vbp) from=100n to=700n
+meas tran vbpc_top max v(vbpc) from=100n to=700n
+meas tran vbpc_bottom min v(vbpc) from=100n to=700n
+meas tran rep_top max v(rep) from=100n to=700n
+meas tran rep_bottom min v(rep) from=100n to=700n
 meas tran code_current_600n find i(vxmeter) at=600n
 
 let vbp_kick_mv = 1000 * max(abs(vbp_top - vbp_before), abs(vbp_bottom - vbp_before))

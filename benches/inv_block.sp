@@ -16,8 +16,9 @@ xdut vdd vss a y hc_inv
 xswitches x_level y cascode_level vdd sg13_hv_pmos w=1u l=0.5u m=64
 vcascode cascode_level 0 2.0
 vx x_level 0 {0.42 * vdd}
-* wire: about 64 x 8 um of Metal2
-xwire y vss cparasitic c=80f
+* wire: the drawn b6 line, 15 rows of Metal3 with their stubs and the Metal4 bus, 1.1 pF in
+* the extraction of hc_array
+xwire y vss cparasitic c=1.1p
 
 .control
 set num_threads=1

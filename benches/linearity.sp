@@ -3,6 +3,10 @@
 .include benches/environment.inc
 
 .csparam supply={vdd}
+
+* KLU keeps its ordering after a failed Newton step; Sparse refactors the extracted array's
+* coupling capacitors into a dense matrix and takes three to four times as long (doc/design-notes.md)
+.options klu
 .include benches/code_drivers.inc
 vdrive_rng drive_rng 0 dc 0
 

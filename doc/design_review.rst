@@ -123,3 +123,41 @@ The run or test that shows each one closed is kept in ``doc/review.md``.
      - low
      - those four loads move to the hand-written top level as cap_cpara.
      - ``spice/helm_current.spice``
+   * - R5-1
+     - Drawing the array disconnects both planted circuit faults: they patch the array generator,
+       while the benches simulate the extracted array, so a generator patch changes only the LVS
+       reference.
+     - high
+     - one placement table read by the generator and by the array's layout script; both faults
+       patch the table, and their build step rebuilds the netlist and the layout.
+     - faults ``crossed_steering_lines`` and ``replica_one_short`` of
+       ``signoff/helm_current.toml`` on the drawn array, with LVS matching (``doc/review.md``)
+   * - R5-2
+     - Steering lines beside vbp (about 16 kohm across 22 pF) kick it: 180 fF of unbalanced
+       coupling from 3.3 V swings moves it 27 mV, about 10 LSB, recovering in about 1 us.
+     - high
+     - vbp and vbpc on shielded tracks, each bit's two lines balanced about every sensitive net;
+       a row bounding the kick on vbp and rep to 1 mV.
+     - rows ``array_vbp_kick`` and ``array_rep_kick`` in ``signoff/core.toml`` (the second
+       missed, listed in ``signoff/pending``); the settle rows on the drawn array
+   * - R5-5
+     - Capacitance-only extraction without mismatch reproduces the schematic, so the drawn
+       array's rows cannot see its placement: a replica in one half and b6 in the other gives
+       0.32 LSB of zero-code under a 1 % gradient while the planned rows pass; vdd drop is not
+       extracted.
+     - medium
+     - a placement row that reads the table (centroids within 0.5 pitch, gradient zero-code and
+       INL at most 0.05 LSB each); vdd as a mesh, checked once by an rc extraction.
+     - rows ``placement_*`` in ``signoff/core.toml``; ``make array_ir`` recorded in
+       ``doc/layout.md``
+   * - R6-1
+     - A listed parent hides its children from the stand-in bench: with the array listed with
+       its layout, hc_cell is held by no bench that the sign-off looks into.
+     - high
+     - hc_cell takes the model bench, whose unit run holds it alone.
+     - ``signoff/helm_current.toml`` (hc_cell's ``bench = "model"``)
+   * - R6-3
+     - The LVS reference held ideal capacitors: hc_cell's x-bus load, repeated through the array.
+     - medium
+     - the load left hc_cell with its drawing; the generator writes no wire loads.
+     - LVS of hc_cell and hc_array in ``signoff/core.toml``

@@ -19,12 +19,20 @@ xrng vdd vss rng rngb hc_inv
 xmirp vdd vss dp iout rng rngb hc_omirror_p
 xmirn vdd vss dn iout rng rngb hc_omirror_n
 
-* wires between cells, which the extraction of each drawn cell does not see
+* wires between cells, which the extraction of each drawn cell does not see, estimated until the
+* macro is drawn
 * x: 300 um of Metal2 from the array to the amplifier
 xcx x vss cparasitic c=50f
 * dp, dn: 200 um from the amplifier to each mirror; iout: 200 um to the pad side
 xcdp dp vss cparasitic c=30f
 xcdn dn vss cparasitic c=30f
 xciout iout vss cparasitic c=30f
+* rep: 100 um from the array to the sink beside it; vbp and vbpc: 100 um each from the bias
+* beside the array, on tracks shielded by vdd; ibn and iba: 200 um each to the sink and the amplifier
+xcrep rep vss cparasitic c=15f
+xcvbp vbp vdd cparasitic c=15f
+xcvbpc vbpc vdd cparasitic c=15f
+xcibn ibn vss cparasitic c=30f
+xciba iba vss cparasitic c=30f
 
 .ends helm_current

@@ -32,10 +32,11 @@ Technology" (doc/amplifier.md).
 
 ## Results
 
-The amplifier hc_amp and both output mirrors are drawn, and the unit array, the replica, the sink,
-the bias and the inverters stay schematic. The Source column says what each figure ran on:
-"extracted core" is the whole circuit with the three drawn cells replaced by their extracted
-netlists (capacitance only), "schematic" the whole circuit from the schematics alone, and
+Every leaf is drawn: the unit array with its replica and bit drivers, the sink, the bias, the
+range inverter, the amplifier and both output mirrors (doc/layout.md). The Source column says what
+each figure ran on: "extracted leaves" is the whole circuit with every leaf replaced by its
+extracted netlist (capacitance only), "extracted core" the earlier whole circuit with only hc_amp
+and the two mirrors extracted, "schematic" the whole circuit from the schematics alone, and
 "extracted hc_amp" (and so on) a drawn block alone.
 
 The runs are:
@@ -97,13 +98,14 @@ doc/datasheet.md, lists every figure with its conditions and its run.
 ## Commands
 
 ```
-make             # netlists, the generated array, the model, and the transfer bench at tt
-make layout      # the drawn core: build/layout/hc_amp, hc_omirror_p and hc_omirror_n (.mag, .gds)
+make             # netlists, the generated array, the layouts, the model, and the transfer bench at tt
+make layout      # every drawn leaf: build/layout/CELL.mag and CELL.gds
 make model       # the Verilog-A model, compiled by OpenVAF: build/model/helm_current.osdi
 make test        # pytest, the own rule check of the layouts, then signoff run on every configuration in signoff/
 make crossings   # the whole circuit and the drawn core at the crossings beyond the locked corners
 make compliance  # output compliance and supply coefficients at the four corners (datasheet)
-make mismatch300 # zero-code output, then DNL and INL, over 300 mismatch samples at tt (datasheet)
+make mismatch300 # zero-code output over 300 mismatch samples at tt, DNL and INL over the first 100
+make array_ir    # vdd drop across the drawn array, from an rc extraction (doc/layout.md)
 make plots       # the datasheet's curves and the layout pictures in doc/plots (installs matplotlib)
 ```
 
@@ -126,11 +128,11 @@ and LVS.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics, one block a file |
-| layout/ | Magic Tcl scripts of the drawn blocks, the own rule check (rules.py) and the picture script |
-| spice/ | helm_current.spice (hand-written top level), hc_array.spice and its generator gen_array.py |
+| layout/ | Magic Tcl scripts of the drawn blocks, the own rule check (rules.py), the picture script and the configurations of `make array_ir` |
+| spice/ | helm_current.spice (hand-written top level); the array's placement table hc_array_placement.txt (written once by place_array.py), and hc_array.spice, typed out from it by gen_array.py |
 | model/ | helm_current.va, the Verilog-A model |
 | benches/ | ngspice decks of the benches |
-| helm/ | Python: measurements (measure.py), bench post-processing, the model bench (model_bench.py), the datasheet plots (plots.py), the mismatch records (records.py), gm/ID design procedure (gmid.py) |
+| helm/ | Python: measurements (measure.py), bench post-processing, the model bench (model_bench.py), the placement table and its gradient figures (placement.py), the array's vdd drop (array_ir.py), the datasheet plots (plots.py), the mismatch records (records.py), gm/ID design procedure (gmid.py) |
 | signoff/ | helm_current.toml (every row, whole circuit), core.toml (the drawn blocks), the locked limits, the pending list |
 | crossings/ | the corners beyond the locked four and the configurations that add them (off CI) |
 | tests/ | pytest; cases/ own inputs, faults/ planted patches |

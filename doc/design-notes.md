@@ -230,3 +230,52 @@ does so too: its current is 10 uA x (1 + tanh((V(iref) - 0.3 V) / 50 mV)) / 2, w
 unchanged (transfer at tt: the same figures within 4e-8 %). With it both samples sweep to the end
 with no transient fallback (the "compliance" rows above). The number of gmin fallbacks is the same
 (62 in sample 209), so the sweep is no faster in the ordinary case, and sweep_time stays pending.
+
+## Kicks on vbp and rep from the drawn array
+
+The coupling row of signoff/core.toml steps every code pin 0 -> 127 and takes the largest move of
+vbp, vbpc and rep, with hc_bias, hc_array and hc_sink extracted (benches/array_coupling.sp). On the
+schematic vbp moved 0.046 mV and rep 0.068 mV at tt. The drawn array moved them far more. Each
+layout below was run at the corners named (`signoff run` or `signoff sim` of the bench):
+
+| Attempt | Change | vbp (mV) | rep (mV) |
+|---|---|---|---|
+| 1 | first drawing: x between two rep lines, vbp and vbpc on neighbouring Metal2 tracks | 0.88 to 1.01 | 10.9 to 11.9 |
+| 2 | vss lines between x, rep and the steering lines; a vdd track between vbp and vbpc | 0.74 to 0.84 | 2.23 to 2.33 |
+| 3 | each bit's on and off lines side by side above x and rep, so both cross M1's gate strip | 0.88 to 0.97 | 2.85 to 3.08 |
+| 4 | line drivers four times wider (edges of 1.4 to 2.5 ns into a drawn line) | 1.03 to 1.08 (tt, ss_hot) | 2.90 to 3.00 (tt, ss_hot) |
+| 5 | as 4, with a third inverter a bit, so that the off line's driver takes the bit's complement and both line drivers switch together | 0.47 to 0.64 | 1.18 to 1.51 |
+
+The first drawing coupled x to rep by 665 fF and vbp to vbpc by 467 fF; x moves 217 mV on this
+step and vbpc about 12 mV, and both reached rep and vbp. With those shielded, removing coupling
+capacitors from a copy of the extracted netlist showed where the rest came from: without the
+steering lines' capacitance to vbp the vbp kick fell from 1.08 to 0.28 mV, without their
+capacitance to rep the rep kick fell from 3.0 to 1.1 mV, and without all steering-line
+capacitance the three nets moved 0.15, 2.2 and 0.23 mV. Each steering line couples 0.8 fF into
+vbp (where it crosses the gate strip of every M1) and 0.7 to 2.4 fF into rep, and the on and off
+lines of a bit balance each other within 0.5 fF in total, so the kick is not the net charge but
+the time between the two edges. Waveforms at tt showed why: the off line's driver takes the
+falling on line as its input, so the off line begins to rise only when the on line has fallen, 4
+to 7 ns later, while the units' own switching pulls the off lines 0.4 to 0.9 V below ground on the
+way. Faster drivers alone did not help, since the skew shrank with the edges; a separate
+complement of the bit for the off driver (attempt 5) started both edges together and halved the
+kicks.
+
+Attempts 4 and 5 are not in the product. With either the larger drivers or the third inverter,
+the 128-code DC sweep fell back to gmin stepping at nearly every point: one mismatch sample of the
+linearity bench took 9.3 minutes alone with attempt 5 (all 256 points fell back), against 4.5
+minutes for attempt 3 with five other runs beside it (56 fell back), and drivers twice or four
+times as wide with the plain chain fell back two to three times as often as attempt 3
+(`signoff sim signoff/helm_current.toml linearity --corner tt --samples 2` in copies of the
+project, sample 2). The thirty samples of CI would then take about 70 minutes, and CI could not land. The
+array is drawn as attempt 3, with the first drivers (hc_inv, 2/0.6 and 4/0.5 um). So the
+coupling row misses on rep (2.85 to 3.08 mV) and stands in signoff/pending. The kick lasts a few
+nanoseconds: the code current 500 ns after the step is within 0.022 LSB of its final value, and
+the whole circuit's settle rows run on this array. Attempt 5 shows the fix, once the sweep's
+convergence (sweep_time) allows larger drivers.
+
+The same trade holds the range inverter's own row. Each drawn steering line carries 0.8 to 1.1 pF
+(15 rows of Metal3, every unit's stub and the Metal4 bus), where the inverter's bench had assumed
+80 fF of wire. Its bench now loads it with the drawn b6 line (1.1 pF and 64 gates), and the
+inverter of 2/0.6 and 4/0.5 um takes 4.7 to 9.2 ns for its slower edge against the plan's 5 ns
+(4x wider: 1.4 to 2.5 ns). The row inv_edge stands in signoff/pending for the same reason.

@@ -1,11 +1,39 @@
 # Layout
 
-The amplifier hc_amp and the two output mirrors hc_omirror_p and hc_omirror_n are drawn. The
-unit array, the replica, the sink, the bias and the inverters stay schematic, as the
-specification allows. Each drawn block is a short Magic Tcl script in `layout/` that places the
-kit's device generators (`sg13g2::sg13_hv_nmos`, `sg13_hv_pmos`, `rppd`) finger by finger and
-draws every wire by hand. `make layout` runs the three scripts one after another and writes
-`build/layout/CELL.mag` and `CELL.gds`. Nothing under `build/` is committed.
+Every leaf of helm-current is drawn: the unit array with its replica and bit drivers (hc_array,
+with its unit cell hc_cell), the sink, the bias, the range inverter, the amplifier and both output
+mirrors. Each is a short Magic Tcl script in `layout/` that places the kit's device generators
+(`sg13g2::sg13_hv_nmos`, `sg13_hv_pmos`, `rppd`) finger by finger and draws every wire by hand.
+`make layout` runs the scripts and writes `build/layout/CELL.mag` and `CELL.gds`; the scripts of
+the later cells keep their generated device cells in `build/layout/CELL.work`, so that no two
+scripts overwrite each other's. Nothing under `build/` is committed.
+
+| Cell | Area (um2) | Extracted wiring (fF) | Script |
+|---|---|---|---|
+| hc_array | 21586 | 14987 | layout/hc_array.tcl (reads spice/hc_array_placement.txt) |
+| hc_cell | 80 | 25 | layout/hc_cell.tcl |
+| hc_sink | 13669 | 814 | layout/hc_sink.tcl |
+| hc_bias | 6073 | 793 | layout/hc_bias.tcl |
+| hc_inv | 57 | 2 | layout/hc_inv.tcl |
+| hc_amp | 2020 | 140 | layout/hc_amp.tcl |
+| hc_omirror_p | 4576 | 275 | layout/hc_omirror_p.tcl |
+| hc_omirror_n | 8722 | 574 | layout/hc_omirror_n.tcl |
+
+Areas and wiring are from `signoff run signoff/core.toml` on the commit that drew every leaf. The
+leaves add up to about 56,700 um2, against the plan's 42,000: the array is 21,600 um2 against about
+15,000, because every grid row carries 22 row lines and two bias tracks between vdd tracks, and the
+sink is 13,700 um2 against about 10,000. The pictures come from `make plots`
+(layout/plot.py on the GDS of `make layout`).
+
+![hc_array](plots/hc_array_layout.png)
+
+![hc_cell](plots/hc_cell_layout.png)
+
+![hc_sink](plots/hc_sink_layout.png)
+
+![hc_bias](plots/hc_bias_layout.png)
+
+![hc_inv](plots/hc_inv_layout.png)
 
 ![hc_amp](plots/hc_amp_layout.png)
 
@@ -13,7 +41,75 @@ draws every wire by hand. `make layout` runs the three scripts one after another
 
 ![hc_omirror_n](plots/hc_omirror_n_layout.png)
 
-The pictures come from `make plots` (layout/plot.py on the GDS of `make layout`).
+## hc_array and hc_cell
+
+One placement table, spice/hc_array_placement.txt, gives each grid position its group (b0 to b6,
+the replica rep, or a dummy) and, in its `steer` lines, the two steering lines that each code
+group's switches take. spice/gen_array.py types the array's netlist from it and
+layout/hc_array.tcl draws the array from it, so the netlist, the drawing and the placement row read
+the same file. spice/place_array.py wrote the table once and is kept beside it.
+
+The grid is 17 columns by 15 rows on a pitch of 5.8 um by 12.04 um. The outer ring is 60 dummy
+units, and four more sit at the corners inside it. b0 is the centre unit. Every other position is
+paired with its mirror image through the centre and both go to the same group, so every group's
+centroid is the array's centre. The pairs were dealt out from the centre outwards, each to the
+group furthest behind its share, so b6 and the replica alternate over the whole array and every
+group spreads over every radius. Under any 1 % linear gradient the zero-code output and the
+endpoint INL are therefore zero (the placement rows of core.toml compute them from the table).
+
+The unit cell places M1 (4.8/6 um) turned along the cell, with its gate contact up the left edge,
+the cascode and the two switches below it, and five vertical Metal2 stubs (x, cascode drain, on,
+off, dump) across the band of row lines. The array taps each stub to its line with one via, so a
+unit's group is only a matter of which vias are drawn. A dummy has every stub on vdd and its gate
+pads on the vdd tracks; its devices are shorted and LVS drops them.
+
+| Band | Lines, bottom to top |
+|---|---|
+| row lines (Metal3) | vss, rep, vss, x, vss, rep, vss, vss, then b6_off, b6_on, b5_off, b5_on ... b0_off, b0_on |
+| bias tracks (Metal2, under a Metal3 vdd plate) | vdd, vbpc, vdd, vbp, vdd |
+
+x sits between two rep lines with vss lines between all three, and each bit's two lines run side by
+side. Every steering line crosses the gate strip of every M1, and both lines of a pair cross the
+same strips, so their opposite swings cancel there. vdd reaches the units as a mesh: a Metal3 plate
+over each row, a bottom line in each row, a Metal4 strap in every column and Metal4 buses down both
+sides. The 14 bit drivers (two hc_inv a bit: the on line from the bit, the off line from the on
+line) stand in one row under the grid, with their own n-well and substrate-tie strips; the
+steering lines run to them on Metal4 buses down the left side.
+
+An rc extraction of the array (`make array_ir`: layout/array_ir_rc.toml and helm/array_ir.py) runs
+the array at code 64 fed by hc_bias, finds each unit's own piece of vdd, and averages the drop per
+group. At tt the units sit 270 to 277 uV below the vdd pin, and the b6 group's mean vdd is 0.22 uV
+above the replica's, against the plan's 30 uV. The zero-code output of the array (I(x) - I(rep))
+is 1.3e-4 LSB with wire resistance and 4e-8 LSB with capacitance only. The other three corners
+were not run.
+
+## hc_sink
+
+The mirror pair M1 and M2 (16 fingers each of 8/16 um) fills four rows of eight fingers between
+dummy fingers, ordered A B A B | B A B A and B A B A | A B A B, each row mirrored about its middle
+with drains outward; the rows face each other in pairs across substrate-tie strips, to which every
+source runs by the same stub. Gates reach the `in` bus by equal stubs, and the drains run on
+Metal3 buses joined at both ends. The cascodes M3 and M4 (four fingers each of 10/1 um) stand
+beside the array in two mirrored rows, dummy A B B A dummy and dummy B A A B dummy, with M5 beside
+them. hc_sink has no device on vdd, so vdd is a labelled Metal1 strip.
+
+## hc_bias
+
+The 32 units of 4.8/6 um (ten reference units M1, ten each for the copies M4 and M6, two for M8)
+sit in two rows of sixteen in one vdd n-well, with a dummy at each end of each row. The upper row
+is B A C A C B C D A B A B C B C A and the lower row the same reversed, so the array is its own
+image turned through 180 degrees and every device has its centroid at the centre. Each unit has its
+cascode beside it, as in the unit cell, and each reference unit its switch M3. Buses join the
+drains of each device's units, since the schematic's m=10 shares that node. vbp is a Metal1 plate
+between the two rows, doubled on Metal2 and run on Metal3 and Metal4 with vdd on both sides. The
+cascode and switch rows have no end dummies, and the copies have no dummy switches.
+
+## hc_inv
+
+The NMOS (2/0.6 um) sits under the PMOS (4/0.5 um) with their gate contacts facing, each with its
+tie strip. The array's drivers are the same devices drawn in its driver row. A drawn steering line
+is a heavier load than the plan assumed (1.1 pF), and this inverter misses its 5 ns edge into it;
+doc/design-notes.md says why the drivers stay this size for now.
 
 ## hc_amp
 
@@ -60,13 +156,6 @@ the tie ring round the array keeps every part of every N+ area within 14 um of a
 gates run out on equal Metal2 verticals to Metal3 buses. The range switches sit at the right end of
 each array. hc_omirror_n has no device on vdd, so vdd is a labelled Metal1 strip.
 
-| Cell | Area (um2) | Extracted wiring (fF) |
-|---|---|---|
-| hc_amp | 2020 | 140 |
-| hc_omirror_p | 4576 | 275 |
-| hc_omirror_n | 8722 | 574 |
-
-Areas and wiring are from `signoff run signoff/core.toml`.
 
 ## Checks
 
@@ -80,6 +169,26 @@ capacitance-only extraction, and one row set on each block alone at the four loc
 | trim_p | hc_omirror_p | the same with both drains at the diode's level | -0.1 to 0.1 % | drawn width ratio 1 : 1 |
 | eps_n | hc_omirror_n | segments against diode at Iq, out at vdd/2 | 0.05 to 0.39 % | as eps_p |
 | trim_n | hc_omirror_n | the same with both drains at the diode's level | -0.3 to -0.1 % | the drawn 0.2 % trim |
+| sink_ratio | hc_sink | out against in at 64 uA, out at 0.42 vdd | -0.1 to 0.1 % | the plan's systematic budget for the sink |
+| bias_ibn, bias_iba | hc_bias | each copy against 10 uA, into its next stage's level | -1 to 1 % | the plan's 10:1 ratio error |
+| bias_unit | hc_bias | one unit (as hc_cell) on vbp and vbpc against 1 uA, into 0.42 vdd | -1 to 1 % | as above |
+| inv_edge | hc_inv | slower 10-90 % edge into the drawn b6 line (1.1 pF and 64 gates) | 5 ns | the plan's edge budget |
+| array_step | hc_array | full-scale step against 127 units taken from the replica | -0.2 to 0.2 % | a lost or extra unit is 0.79 % |
+| placement_centroid | hc_array | farthest group centroid from the centre, from the table | 0.5 pitch | the plan's placement rule |
+| placement_gradient_zero, placement_gradient_inl | hc_array | zero-code and worst INL under a 1 % linear gradient, worst direction | 0.05 LSB each | the plan's placement rule |
+| array_vbp_kick, array_rep_kick | hc_array | largest move of vbp and of rep after a 0 -> 127 step, with hc_bias and hc_sink | 1 mV each | R5-2 of the design review |
+
+The placement bench (helm/placement.py) computes its figures from the table, and first checks that
+the extracted array holds the table's units: as many in each group, and each code group's switches
+to x on the line that the table names. A table that the drawing does not follow fails the bench.
+
+Figures of `signoff run signoff/core.toml` on the commit that drew every leaf, over the four
+corners: sink_ratio +0.003 to +0.009 %; bias_ibn, bias_iba and bias_unit +0.39 to +0.55 % (all of
+it the current that the reference's 50 Mohm takes; the three outputs agree within 0.002 %);
+array_step -4e-5 % at worst; the placement rows 0; array_vbp_kick 0.88 to 0.97 mV. Two rows miss
+and stand in signoff/pending (doc/design-notes.md): inv_edge at 4.7 to 9.2 ns and array_rep_kick at
+2.85 to 3.08 mV. The coupling bench also prints vbpc's kick, 10.5 to 13.4 mV, and the code current
+500 ns after the step, within 0.022 LSB of its DC value at code 127.
 
 The eps rows alone cannot hold the NMOS trim at every corner: eps_n of the drawn mirror runs from
 0.10 % (ss_hot) to 0.33 % (ff_hot), more than the 0.2 % that the trim is worth, so a lost trim lands
@@ -111,5 +220,5 @@ it when one of its two edges lies on such a part.
 Its cases (tests/cases/layout_cases.py, run by tests/test_rules.py) hold an N+ area 25 um from the
 nearest tie and a 30 um strip that starts 1 um from one, a wide Metal2 line with a 0.3 um line
 0.21 um beside it, and 11 um Metal1 blocks 0.5 um apart; each fails. The same shapes drawn to the
-rule, an N+ area inside a well, narrow lines and a short parallel run pass. On the three drawn
-blocks the script finds no violation.
+rule, an N+ area inside a well, narrow lines and a short parallel run pass. On all eight drawn
+cells (`make rules`) the script finds no violation.
