@@ -21,7 +21,7 @@ SAMPLE = re.compile(r"tt_sample_(\d+)")
 def sample_figures(folder):
     """{figure: value} of one sample folder, or None if it gave no figures."""
     folder = Path(folder)
-    for name in ("post.log", "run.log"):
+    for name in ("post.log", "command.log", "run.log"):
         path = folder / name
         if not path.is_file():
             continue
@@ -34,7 +34,7 @@ def sample_figures(folder):
                 found[match.group(1)] = float(match.group(2))
             except ValueError:
                 raise ValueError(f"{path}: unreadable figure line {line.strip()!r}") from None
-        if name == "post.log":
+        if name in ("post.log", "command.log"):
             return found or None
         return {key: value for key, value in found.items() if key.endswith("_lsb")} or None
     return None

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from helm import measure
+from helm import linearity_bench, measure
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parents[1]
@@ -230,33 +230,24 @@ def test_settling_needs_a_positive_band():
 
 # post scripts, on files in the benches' format
 
-def test_post_linearity_known(tmp_path):
-    done, figures = run_post("helm.post_linearity",
-                             place(tmp_path, run_log="run_clean.log",
-                                   linearity_low="sweep_low_known.txt", linearity_high="sweep_high_known.txt"))
-    assert done.returncode == 0, done.stderr
+def test_linearity_figures_known():
+    curves = {"low": measure.read_sweep(CASES / "sweep_low_known.txt"),
+              "high": measure.read_sweep(CASES / "sweep_high_known.txt")}
     expected = {"dnl_low_lsb": 0.45, "inl_low_lsb": 0.45, "zero_low_lsb": 0.2,
                 "dnl_high_lsb": 0.35, "inl_high_lsb": 0.35, "zero_high_lsb": -0.4}
-    assert figures == pytest.approx(expected, abs=1e-5)
+    assert linearity_bench.figures(curves) == pytest.approx(expected, abs=1e-5)
 
 
-@pytest.mark.parametrize("files, message", [
-    ({"linearity_low": "sweep_low_known.txt"}, "no such file"),
-    ({"linearity_low": "sweep_short.txt", "linearity_high": "sweep_high_known.txt"}, "127 codes"),
-    ({"linearity_low": "sweep_low_known.txt", "linearity_high": "sweep_garbled.txt"}, "row 4 has 5 values"),
-    ({"linearity_low": "sweep_cut_number.txt", "linearity_high": "sweep_high_known.txt"}, "not numbers"),
-    ({"linearity_low": "sweep_empty.txt", "linearity_high": "sweep_high_known.txt"}, "empty"),
-    ({"linearity_low": "sweep_low_known.txt", "linearity_high": "sweep_high_known.txt", "run_log": None},
-     "run.log: no such file"),
-    ({"linearity_low": "sweep_low_known.txt", "linearity_high": "sweep_high_known.txt",
-      "run_log": "run_transient_op.log"}, "only by the transient operating point"),
+@pytest.mark.parametrize("name, message", [
+    ("sweep_missing.txt", "no such file"),
+    ("sweep_short.txt", "127 codes"),
+    ("sweep_garbled.txt", "row 4 has 5 values"),
+    ("sweep_cut_number.txt", "not numbers"),
+    ("sweep_empty.txt", "empty"),
 ])
-def test_post_linearity_fails_on_bad_input(tmp_path, files, message):
-    files = {"run_log": "run_clean.log", **files}
-    done, figures = run_post("helm.post_linearity", place(tmp_path, **files))
-    assert done.returncode != 0
-    assert message in done.stderr
-    assert figures == {}
+def test_sweep_files_that_fail(name, message):
+    with pytest.raises(ValueError, match=message):
+        measure.read_sweep(CASES / name)
 
 
 def test_post_settle_known(tmp_path):
@@ -281,9 +272,18 @@ def test_post_settle_fails_on_bad_input(tmp_path, files, message):
     assert figures == {}
 
 
-@pytest.mark.parametrize("module", ["helm.post_linearity", "helm.post_settle"])
+@pytest.mark.parametrize("module", ["helm.linearity_bench", "helm.post_settle"])
 def test_post_scripts_need_their_folder(module):
     done, figures = run_post(module, None)
     assert done.returncode != 0
     assert "SIGNOFF_DIR" in done.stderr
     assert figures == {}
+
+
+def test_transient_fallback_is_refused():
+    from helm import post
+    post.no_transient_op(CASES / "run_clean.log")
+    with pytest.raises(ValueError, match="only by the transient operating point"):
+        post.no_transient_op(CASES / "run_transient_op.log")
+    with pytest.raises(ValueError, match="no such file"):
+        post.no_transient_op(CASES / "run_missing.log")

@@ -67,7 +67,9 @@ is drawn at or above L = 0.6 um (NMOS) and 0.5 um (PMOS) (the device list is in 
 DR-9). No lifetime figure at 3.6 V was simulated or measured here.
 
 The figures below were taken in the benches' common environment (benches/environment.inc): the
-reference is an ideal 10 uA source with 50 Mohm and 1 pF across it, so the pin gives 10.05 uA;
+reference is a 10 uA sink with 50 Mohm and 1 pF across it, so the pin gives 10.05 uA (the sink gives
+out below 0.3 V on iref, as a transistor sink would, which only matters while ngspice searches for
+an operating point);
 each code and range pin is driven through 1 kohm; iout feeds the summing node, an rsil resistor of
 100 ohm to the mid-supply in parallel with a 2 pF MIM capacitor.
 
@@ -159,6 +161,12 @@ budget, with M3 still in saturation; that case stands open in signoff/pending.
   In sample 209 one point of the sweep was solved only by ngspice's transient operating point;
   the record above counts it. The linearity post script now refuses such a sweep
   (doc/design-notes.md), so a rerun of the target would list sample 209 as failed as well.
+  Both samples were later rebuilt as they ran and solved another way, a fresh operating point at
+  each code: sample 148 gives worst DNL 0.068 LSB in both ranges, INL (low) 0.080 LSB and
+  zero-code +0.183 and +0.137 LSB; sample 209 gives 0.036, 0.046 and +0.017 and -0.075 LSB. The
+  cause was the bench's ideal reference sink, which dragged iref far below ground whenever an
+  operating point was lost; with a sink that gives out below 0.3 V both sweeps run to the end
+  with the same curves (doc/design-notes.md). This record was taken before the leaves were drawn.
 - `make crossings` is recorded in doc/crossings.md.
 - `make compliance` took 25 minutes at the four corners with three runs side by side, most of it
   ss_cold.
@@ -225,9 +233,17 @@ Output current at codes 0, 64 and 127 against the output voltage, at tt (run com
 
 ## Layout
 
-hc_amp and both output mirrors are drawn common-centroid with dummies, by short Magic Tcl scripts
-(layout/, doc/layout.md); the array, replica, sink, bias and inverters stay schematic. Areas from
-run core: hc_amp 2020 um2, hc_omirror_p 4576 um2, hc_omirror_n 8722 um2.
+Every leaf is drawn by a short Magic Tcl script (layout/, doc/layout.md): the array from the same
+placement table as its netlist, with every group's centroid at the centre and a ring of dummy
+units; the sink, the bias and both output mirrors common-centroid with dummies. Areas from run
+core: hc_array 21586 um2, hc_sink 13669 um2, hc_omirror_n 8722 um2, hc_bias 6073 um2, hc_omirror_p
+4576 um2, hc_amp 2020 um2, hc_inv 57 um2; about 56,700 um2 of leaves before the macro's wiring.
+
+![hc_array](plots/hc_array_layout.png)
+
+![hc_sink](plots/hc_sink_layout.png)
+
+![hc_bias](plots/hc_bias_layout.png)
 
 ![hc_amp](plots/hc_amp_layout.png)
 
@@ -237,8 +253,14 @@ run core: hc_amp 2020 um2, hc_omirror_p 4576 um2, hc_omirror_n 8722 um2.
 
 ## Open items
 
-- The 128-code sweep takes 82 to 530 s a range over the corners against the design's aim of 20 s
-  (signoff/pending: sweep_time; four groups of attempts in doc/design-notes.md).
+- The 128-code sweep falls back to gmin stepping at a fifth or more of its points, against the
+  design's aim of 20 s a range (signoff/pending: sweep_time; four groups of attempts in
+  doc/design-notes.md).
 - At three crossings the smallest Vds - Vdsat is below the design's 0.1 V budget
-  (signoff/pending: headroom_crossings).
-- One of the 300 linearity samples (148) did not simulate to the end (above).
+  (signoff/pending: headroom_crossings). The crossings were not rerun on the drawn leaves.
+- On a 0 -> 127 step the replica bus rep moves 2.85 to 3.08 mV for a few nanoseconds, against the
+  design's 1 mV, and the bit drivers take 4.7 to 9.2 ns for an edge into a drawn steering line,
+  against 5 ns (signoff/pending: core:spec:array_rep_kick, core:spec:inv_edge). Larger drivers
+  meet both but make the 128-code sweep fall back at nearly every point (doc/design-notes.md).
+- Samples 148 and 209 of the 300-sample record were solved by other means and work; the cause of
+  their failed sweeps was the bench's reference source, now mended (doc/design-notes.md).

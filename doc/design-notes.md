@@ -279,3 +279,18 @@ The same trade holds the range inverter's own row. Each drawn steering line carr
 80 fF of wire. Its bench now loads it with the drawn b6 line (1.1 pF and 64 gates), and the
 inverter of 2/0.6 and 4/0.5 um takes 4.7 to 9.2 ns for its slower edge against the plan's 5 ns
 (4x wider: 1.4 to 2.5 ns). The row inv_edge stands in signoff/pending for the same reason.
+
+## The linearity sweep on the drawn leaves
+
+With every leaf extracted, the Sparse solver took 18.5 minutes for one linearity sample at tt
+(8 and 10.5 minutes a range, sample 2), against about 3 minutes on the schematic: the array's
+6,600 coupling capacitors add entries to the matrix even in a DC sweep, and Sparse's reordering
+after a failed Newton step fills it. Without those capacitors Sparse took 7.5 minutes; KLU took
+3.1 minutes with or without them and gave the same curve within 2e-13 A. The bench first kept
+its plain deck with `.options klu`, but in the clean-clone CI run two of the 30 samples (23 and
+28) each held a point that KLU could not solve (a singular matrix in gmin stepping) and that
+only the transient fallback reached, so the post script refused them and the mismatch rows had
+28 values. The linearity bench is now a command bench (helm/linearity_bench.py) that sweeps each
+range with KLU as the model bench does, and where a sweep stops or holds such a point, runs that
+range again code by code from fresh operating points, with Sparse for a code that KLU cannot
+solve. Every retry is written in the sample's command.log.

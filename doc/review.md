@@ -1,18 +1,18 @@
 # Review findings and the runs that close them
 
 The design review of the plan (doc/design_review.rst) found the faults DR-1 to DR-9, a second
-round R2-1, and a review of the remaining plan R3-1 to R3-5. This page names, for each, the run or
-test that shows it closed, or says why it is still open. hc_amp and both output mirrors are drawn,
-and their extracted netlists (capacitance only) stand in for the schematics wherever a figure says
-"extracted core". The runs are:
+round R2-1, a review of the remaining plan R3-1 to R3-5, and reviews of the later work R5-1 to
+R5-5 and R6-1 to R6-6. This page names, for each that applies so far, the run or test that shows
+it closed, or says why it is still open. Every leaf is now drawn; figures marked "extracted
+core" come from the earlier runs with only hc_amp and both output mirrors drawn. The runs are:
 
 - signoff: `signoff run signoff/helm_current.toml`, whole, on the commit that added the drawn core
   (every row at tt, ss_cold, ss_hot and ff_hot; the 30 mismatch samples at tt on the extracted
   core). The rows of DR-6 and R3-1 come from `.ci/run` on a clean clone of commit d832fa9, which
   added the model: `signoff run signoff/helm_current.toml`, whole, ended SIGNOFF PASS, with the
   same figures for every other row.
-- core: `signoff run signoff/core.toml`, the three drawn blocks alone (DRC, LVS, extraction and
-  their rows at the four corners).
+- core: `signoff run signoff/core.toml`, the drawn blocks alone (DRC, LVS, extraction and
+  their rows at the four corners); eight cells since every leaf was drawn.
 - oppoints: `signoff sim signoff/helm_current.toml oppoints --schematic`, every current-carrying
   device at codes 0, 64 and 127 in both ranges at the four corners. It runs on the schematic
   because the extracted devices are renumbered; capacitance-only extraction leaves the operating
@@ -38,6 +38,11 @@ and their extracted netlists (capacitance only) stand in for the schematics wher
 | R3-3 | closed | One models configuration holds every row. Before the layout keys, on the schematic, the 30 samples gave zero-code -0.49 to +0.41 LSB (low) and -0.43 to +0.37 LSB (high), worst DNL 0.112 and 0.112 LSB and worst INL (low) 0.115 LSB (`signoff sim` of the configuration without its `[[cell]]` entries); after them, on the extracted core, -0.42 to +0.43, -0.35 to +0.35, 0.112, 0.112 and 0.109 LSB (signoff). The samples differ because each extracted finger draws its own mismatch. |
 | R3-4 | closed | The NMOS segment fingers are drawn at 14.97 um against the diode's 15.00 um. The row trim_n holds the drawn ratio (both drains at the diode's level) at -0.204 % at every corner and crossing, within -0.3 to -0.1 %, and the planted fault lost_segment_trim (fingers at 15.00 um) fails it while LVS still matches (core). eps_n is 0.102 to 0.333 % over the four corners, within its row. |
 | R3-5 | closed | 50 fF on X and 30 fF on dp, dn and iout are cap_cpara in spice/helm_current.spice; the drawn cells lost their estimated loads. |
+| R5-1 | closed | Both circuit faults patch the placement table (tests/faults/crossed_steering_lines.patch crosses every steer line; tests/faults/replica_one_short.patch makes one replica position a dummy), and their build step (`make array layout`, with `model` for the second) regenerates the netlist and redraws the array, so the extracted array carries the slip and LVS matches it. Their figures on the drawn array are in the CI section below. |
+| R5-2 | open on rep | vbp and vbpc run between vdd tracks under a vdd plate, x and rep are kept from the steering lines by vss lines, and each bit's two lines run side by side. On a 0 -> 127 step vbp moves 0.88 to 0.97 mV (row array_vbp_kick, met) and rep 2.85 to 3.08 mV (row array_rep_kick, missed, in signoff/pending) for a few nanoseconds; the code current 500 ns after the step is within 0.022 LSB of its final value (core). The cause (the skew between each bit's on and off edges) and five attempts are in doc/design-notes.md. |
+| R5-5 | closed | The placement rows read the table: every centroid at the centre (0 pitch), and zero-code and endpoint INL under a 1 % gradient of 0 LSB in every direction (core, rows placement_*); the bench also checks that the extracted array holds the table's units and steering. An rc extraction of the array (`make array_ir`, tt) puts the b6 group's mean vdd 0.22 uV above the replica's, against 30 uV, and moves the zero-code output by 1.3e-4 LSB (doc/layout.md). |
+| R6-1 | closed | hc_cell is listed with its layout and takes the model bench, whose unit run holds it (`signoff/helm_current.toml`); the models check passes with the array and every leaf listed (CI section below). |
+| R6-3 | closed | hc_cell lost its x-bus load with its drawing and the generator writes no wire loads; LVS of hc_cell and hc_array matches (core). The estimates for the wires between cells (x, rep, vbp, vbpc, ibn, iba, dp, dn, iout) are in spice/helm_current.spice. |
 
 ## Devices with rail-to-rail gates (DR-9)
 
