@@ -41,47 +41,56 @@ and the two mirrors extracted, "schematic" the whole circuit from the schematics
 
 The runs are:
 
-- signoff: `signoff run signoff/helm_current.toml`, whole, on the commit that added the drawn core
-  (every row at tt, ss_cold, ss_hot and ff_hot; the 30 mismatch samples at tt).
-- schematic mismatch: the same 30 samples with the layout keys removed
-  (`signoff sim` of a copy of the configuration without its `[[cell]]` entries).
-- core: `signoff run signoff/core.toml`, each drawn block alone, extracted.
-- oppoints: `signoff sim signoff/helm_current.toml oppoints --schematic` at the four corners.
-- crossings: `make crossings`, recorded in doc/crossings.md.
-- model: the model bench inside `signoff run signoff/helm_current.toml` on commit d832fa9, which
-  added the model (`.ci/run` on a clean clone, SIGNOFF PASS for both configurations in 1178 s; its
-  other rows gave the same figures as signoff above).
+- signoff: `.ci/run` on a clean clone of the commit that drew every leaf, whose
+  `signoff run signoff/helm_current.toml` runs every row at tt, ss_cold, ss_hot and ff_hot and the
+  30 mismatch samples at tt, with every leaf extracted ("extracted leaves").
+- signoff, drawn core: the same on the commit that added the drawn core, with only hc_amp and the
+  two output mirrors extracted ("extracted core").
+- core: `signoff run signoff/core.toml` in the same CI run, each drawn leaf alone, extracted.
+- oppoints: `signoff sim signoff/helm_current.toml oppoints --schematic` at the four corners
+  (the commit that added the drawn core).
+- crossings: `make crossings`, recorded in doc/crossings.md (extracted core; not rerun since).
+- mismatch300: `make mismatch300`, before the leaves were drawn (extracted core).
 
 | Figure | Value | Source | Run | Limit |
 |---|---|---|---|---|
-| Output error at codes 0, 64, 127, tt | 0.56 % of full scale | extracted core | signoff | 3 % |
-| Output error, worst corner | 0.70 % (ff_hot) | extracted core | signoff | 6 % |
-| Range ratio, high over low span | 4.9991 to 4.9993 | extracted core | signoff | 4.85 to 5.15 |
-| Halves agreement, low range | -0.081 to -0.068 % | extracted core | signoff | +-1 % |
-| Halves agreement, high range | -0.079 to -0.063 % | extracted core | signoff | +-1 % |
-| Settling, 0 -> 127, high range, to 0.5 LSB | 226 to 288 ns (worst ss_hot) | extracted core | signoff | 500 ns |
-| Settling, 127 -> 0 (stretch row of the project) | 392 to 454 ns (worst ss_hot) | extracted core | signoff | 500 ns |
-| Power, tt, 3.3 V, 27 C, code 64, high range | 1.69 mW | extracted core | signoff | 2.6 mW |
-| Amplifier input resistance at X, code 64, tt | 1706 ohm in both ranges | extracted core | signoff | 2000 ohm |
-| Zero-code output, mean -/+ 3 sigma, low range | -0.42 to +0.43 LSB | extracted core | signoff | +-1 LSB (stretch +-0.5) |
-| Zero-code output, mean -/+ 3 sigma, high range | -0.35 to +0.35 LSB | extracted core | signoff | +-1 LSB (stretch +-0.5) |
-| Worst DNL, 30 samples, low and high range | 0.112 and 0.112 LSB | extracted core | signoff | 0.5 LSB |
-| Worst endpoint INL, low range, 30 samples | 0.109 LSB | extracted core | signoff | 1 LSB (stretch 0.5) |
-| Worst DNL and INL (low), 299 of 300 samples | 0.205 and 0.137 LSB; sample 148 did not simulate to the end | extracted core | `make mismatch300` (doc/datasheet.md) | 0.5 and 1 LSB |
-| Zero-code output, low and high range, 300 samples | mean + 3 sigma 0.493 and 0.405 LSB; one sample at +0.550 LSB (low) | extracted core | `make mismatch300` | +-1 LSB (stretch +-0.5) |
-| Zero-code output, low range, before the layout keys | -0.49 to +0.41 LSB | schematic | schematic mismatch | +-1 LSB |
-| Zero-code output, high range, before the layout keys | -0.43 to +0.37 LSB | schematic | schematic mismatch | +-1 LSB |
-| Worst DNL and INL (low), before the layout keys | 0.112 and 0.115 LSB | schematic | schematic mismatch | 0.5 and 1 LSB |
+| Output error at codes 0, 64, 127, tt | 0.56 % of full scale | extracted leaves | signoff | 3 % |
+| Output error, worst corner | 0.70 % (ff_hot) | extracted leaves | signoff | 6 % |
+| Range ratio, high over low span | 4.9991 to 4.9993 | extracted leaves | signoff | 4.85 to 5.15 |
+| Halves agreement, low range | -0.082 to -0.069 % | extracted leaves | signoff | +-1 % |
+| Halves agreement, high range | -0.079 to -0.063 % | extracted leaves | signoff | +-1 % |
+| Settling, 0 -> 127, high range, to 0.5 LSB | 239 to 303 ns (worst ss_hot) | extracted leaves | signoff | 500 ns |
+| Settling, 127 -> 0 (stretch row of the project) | 387 to 448 ns (worst ss_hot) | extracted leaves | signoff | 500 ns |
+| Power, tt, 3.3 V, 27 C, code 64, high range | 1.69 mW | extracted leaves | signoff | 2.6 mW |
+| Amplifier input resistance at X, code 64, tt | 1706 ohm in both ranges | extracted leaves | signoff | 2000 ohm |
+| Zero-code output, mean -/+ 3 sigma, low range | -0.46 to +0.41 LSB | extracted leaves | signoff | +-1 LSB (stretch +-0.5) |
+| Zero-code output, mean -/+ 3 sigma, high range | -0.42 to +0.39 LSB | extracted leaves | signoff | +-1 LSB (stretch +-0.5) |
+| Worst DNL, 30 samples, low and high range | 0.115 and 0.115 LSB | extracted leaves | signoff | 0.5 LSB |
+| Worst endpoint INL, low range, 30 samples | 0.108 LSB | extracted leaves | signoff | 1 LSB (stretch 0.5) |
+| Zero-code output, low range, mean -/+ 3 sigma | -0.42 to +0.43 LSB | extracted core | signoff, drawn core | +-1 LSB |
+| Worst DNL and INL (low), 299 of 300 samples | 0.205 and 0.137 LSB (samples 148 and 209 were solved later, doc/design-notes.md) | extracted core | mismatch300 | 0.5 and 1 LSB |
+| Zero-code output, low and high range, 300 samples | mean + 3 sigma 0.493 and 0.405 LSB; one sample at +0.550 LSB (low) | extracted core | mismatch300 | +-1 LSB (stretch +-0.5) |
+| Verilog-A model against transistors, worst code, both ranges | 0.0088 to 0.0094 LSB (worst ff_hot) | model and extracted leaves | signoff | 0.3 LSB |
 | Shift of X for a 5 % step of iba, amplifier alone | 16.2 to 18.4 mV | extracted hc_amp | core | 20 mV (own row) |
 | PMOS segments against diode at Iq | 0.144 to 0.307 % | extracted hc_omirror_p | core | 0.044 to 0.408 % (own row) |
 | NMOS segments against diode at Iq | 0.102 to 0.333 % | extracted hc_omirror_n | core | 0.05 to 0.39 % (own row) |
 | NMOS drawn trim, drains at the diode's level | -0.204 % at every corner | extracted hc_omirror_n | core | -0.3 to -0.1 % (own row) |
+| Sink output against input at 64 uA | +0.003 to +0.009 % | extracted hc_sink | core | +-0.1 % (own row) |
+| Bias copies and unit against 10 uA and 1 uA | +0.39 to +0.55 % (the reference's 50 Mohm) | extracted hc_bias | core | +-1 % (own row) |
+| Group centroids; zero-code and INL under a 1 % gradient | 0 pitch; 0 and 0 LSB | placement table, checked against extracted hc_array | core | 0.5 pitch; 0.05 LSB (own rows) |
+| Kick on vbp, 0 -> 127 step | 0.88 to 0.97 mV | extracted hc_array, hc_bias, hc_sink | core | 1 mV (own row) |
+| Kick on rep, 0 -> 127 step | 2.85 to 3.08 mV, missed (signoff/pending) | extracted hc_array, hc_bias, hc_sink | core | 1 mV (own row) |
+| Bit driver edge into a drawn steering line | 4.7 to 9.2 ns, missed (signoff/pending) | extracted hc_inv | core | 5 ns (own row) |
+| b6 against replica mean vdd, code 64, tt | 0.22 uV | rc-extracted hc_array | `make array_ir` | 30 uV (the plan's budget) |
 | Smallest Vds - Vdsat, codes 0, 64, 127, both ranges | 0.108 V (ss_hot), 0.109 V (ss_cold), 0.129 V (ff_hot), 0.171 V (tt) | schematic | oppoints | 0.1 V (the plan's budget, not a row) |
-| Verilog-A model against transistors, worst code, both ranges | 0.0088 to 0.0094 LSB (worst ff_hot) | model and extracted core | model | 0.3 LSB |
 
-The mismatch rows ran on the extracted core, where each drawn finger draws its own mismatch, as on
-silicon. Every row also holds at the eight crossings beyond the locked corners (doc/crossings.md);
-there the smallest Vds - Vdsat falls to 0.034 V (hc_amp M3 at sf_hot), still in saturation.
+The mismatch rows ran on the extracted leaves, where each drawn device draws its own mismatch, as
+on silicon. Every row also held at the eight crossings beyond the locked corners with the drawn core
+(doc/crossings.md); there the smallest Vds - Vdsat falls to 0.034 V (hc_amp M3 at sf_hot), still in
+saturation. The crossings were not rerun with every leaf drawn. Two rows of the project's own miss
+on the drawn array and stand in signoff/pending with their attempts: the kick on rep and the bit
+drivers' edge. Larger drivers meet both, but make the 128-code sweep fall back at nearly every
+point (doc/design-notes.md).
 
 The Verilog-A model (model/helm_current.va, compiled with OpenVAF) is
 

@@ -77,11 +77,11 @@ each code and range pin is driven through 1 kohm; iout feeds the summing node, a
 
 | Run | Command | What ran |
 |---|---|---|
-| spec | `signoff run signoff/helm_current.toml --only faults` on the working tree of commit d832fa9, whose first part (build/signoff/helm_current/faults/clean-spec) runs every row without a fault; `.ci/run` on a clean clone of d832fa9 (whole `signoff run`, SIGNOFF PASS) gave the same values.csv, line for line | the whole circuit at tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), and 30 mismatch samples at tt, with hc_amp and both mirrors extracted from their layout (capacitance only) and the array, replica, sink, bias and inverters as schematics ("extracted core") |
-| model | the model bench inside spec (helm/model_bench.py), and so inside the same CI run | block runs for the parameters, then the Verilog-A model and the extracted core over 128 codes in both ranges at the four corners |
-| core | `signoff run signoff/core.toml` (the commit that added the drawn core) | each drawn block alone, extracted, at the four corners |
-| compliance | `make compliance JOBS=3` | the extracted core at the four corners, output node and supply swept |
-| mismatch300 | `make mismatch300 JOBS=8` (records below) | the zero-code output of 300 mismatch samples and the DNL and INL of 300 more runs of the same samples at tt, extracted core |
+| spec | `.ci/run` on a clean clone of the commit that drew every leaf (whole `signoff run signoff/helm_current.toml`) | the whole circuit at tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), and 30 mismatch samples at tt, with every leaf extracted from its layout (capacitance only) ("extracted leaves"). Figures marked "extracted core" come from the same run on commit d832fa9, with only hc_amp and both mirrors extracted |
+| model | the model bench inside spec (helm/model_bench.py), and so inside the same CI run | block runs for the parameters (their leaves extracted), then the Verilog-A model and the extracted leaves over 128 codes in both ranges at the four corners |
+| core | `signoff run signoff/core.toml` in the same CI run | each drawn leaf alone, extracted, at the four corners |
+| compliance | `make compliance JOBS=3`, before the leaves were drawn | the extracted core at the four corners, output node and supply swept |
+| mismatch300 | `make mismatch300 JOBS=8` (records below), before the leaves were drawn | the zero-code output of 300 mismatch samples and the DNL and INL of 300 more runs of the same samples at tt, extracted core |
 | oppoints | `signoff sim signoff/helm_current.toml oppoints --schematic` (the commit that added the drawn core) | every current-carrying device at codes 0, 64, 127, both ranges, four corners, schematic |
 | crossings | `make crossings` (doc/crossings.md) | transfer and settle at eight crossings beyond the locked corners, extracted core |
 
@@ -92,26 +92,26 @@ says so. LSB is 1 uA (low range) or 5 uA (high range); span is 127 LSB.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| Endpoint LSB, low range | (I(127) - I(0)) / 127 | 1.0038 | 1.0052 | 1.0067 uA | | spec, transfer, extracted core |
-| Endpoint LSB, high range | (I(127) - I(0)) / 127 | 5.0181 | 5.0254 | 5.0326 uA | | spec, transfer, extracted core |
-| Output error at codes 0, 64, 127 | both ranges, of 64 LSB | 0.42 | 0.56 | 0.70 % | 3 % at tt, 6 % at every corner | spec, transfer, extracted core |
-| Range ratio | high span over low span, codes 0 to 127 | 4.9991 | 4.9993 | 4.9993 | 4.85 to 5.15 | spec, transfer, extracted core |
-| Halves agreement, low range | positive over negative half endpoint gain, less one | -0.081 | -0.079 | -0.068 % | +-1 % | spec, transfer, extracted core |
-| Halves agreement, high range | same | -0.079 | -0.075 | -0.063 % | +-1 % | spec, transfer, extracted core |
-| Zero-code output, nominal | code 64, both ranges, no mismatch | -0.025 | +0.001 | +0.002 LSB | | spec, transfer, extracted core |
-| Zero-code output, low range | code 64, mean -/+ 3 sigma of 30 samples, tt | -0.419 | | +0.429 LSB | +-1 LSB (stretch +-0.5) | spec, linearity, extracted core |
-| Zero-code output, high range | same | -0.349 | | +0.348 LSB | +-1 LSB (stretch +-0.5) | spec, linearity, extracted core |
+| Endpoint LSB, low range | (I(127) - I(0)) / 127 | 1.0038 | 1.0052 | 1.0067 uA | | spec, transfer, extracted leaves |
+| Endpoint LSB, high range | (I(127) - I(0)) / 127 | 5.0181 | 5.0254 | 5.0326 uA | | spec, transfer, extracted leaves |
+| Output error at codes 0, 64, 127 | both ranges, of 64 LSB | 0.43 | 0.56 | 0.70 % | 3 % at tt, 6 % at every corner | spec, transfer, extracted leaves |
+| Range ratio | high span over low span, codes 0 to 127 | 4.9991 | 4.9993 | 4.9993 | 4.85 to 5.15 | spec, transfer, extracted leaves |
+| Halves agreement, low range | positive over negative half endpoint gain, less one | -0.082 | -0.079 | -0.069 % | +-1 % | spec, transfer, extracted leaves |
+| Halves agreement, high range | same | -0.079 | -0.075 | -0.063 % | +-1 % | spec, transfer, extracted leaves |
+| Zero-code output, nominal | code 64, both ranges, no mismatch | -0.025 | +0.001 | +0.002 LSB | | spec, transfer, extracted leaves |
+| Zero-code output, low range | code 64, mean -/+ 3 sigma of 30 samples, tt | -0.462 | | +0.406 LSB | +-1 LSB (stretch +-0.5) | spec, linearity, extracted leaves |
+| Zero-code output, high range | same | -0.415 | | +0.386 LSB | +-1 LSB (stretch +-0.5) | spec, linearity, extracted leaves |
 | Zero-code output, low range, 300 samples | code 64, tt; mean 0.019, sigma 0.158 LSB | -0.455 (mean - 3 sigma) | | +0.493 (mean + 3 sigma) LSB | (stretch +-0.5) | mismatch300, extracted core |
 | Zero-code output, high range, 300 samples | code 64, tt; mean 0.011, sigma 0.132 LSB | -0.384 | | +0.405 LSB | (stretch +-0.5) | mismatch300, extracted core |
 | DNL, worst of all codes, 299 samples | each range, tt | 0.011 | 0.063 (mean) | 0.205 LSB | 0.5 LSB | mismatch300, extracted core |
 | Endpoint INL, worst of all codes, 299 samples | low range, tt | 0.027 | 0.067 (mean) | 0.137 LSB | 1 LSB (stretch 0.5) | mismatch300, extracted core |
-| DNL, worst of all codes | 30 samples at tt, each range | 0.016 | 0.054 (median) | 0.112 LSB | 0.5 LSB | spec, linearity, extracted core |
-| Endpoint INL, worst of all codes, low range | 30 samples at tt | 0.031 | 0.063 (median) | 0.109 LSB | 1 LSB (stretch 0.5) | spec, linearity, extracted core |
-| Endpoint INL, high range | 30 samples at tt | | | 0.111 LSB | | spec, linearity, extracted core |
-| Settling, 0 -> 127 | high range, to 0.5 LSB | 226 | 243 | 288 ns | 500 ns | spec, settle, extracted core |
-| Settling, 127 -> 0 | high range, to 0.5 LSB | 392 | 396 | 454 ns | 500 ns (the project's own stretch row) | spec, settle, extracted core |
-| Supply power | code 64, high range, tt, 3.3 V, 27 C | | 1.69 | | 2.6 mW | spec, power, extracted core |
-| Amplifier input resistance at X | code 64, tt, both ranges | | 1706 | | 2000 ohm | spec, amp_ri, extracted core |
+| DNL, worst of all codes | 30 samples at tt, each range | 0.019 | 0.055 (median) | 0.115 LSB | 0.5 LSB | spec, linearity, extracted leaves |
+| Endpoint INL, worst of all codes, low range | 30 samples at tt | 0.039 | 0.061 (median) | 0.108 LSB | 1 LSB (stretch 0.5) | spec, linearity, extracted leaves |
+| Endpoint INL, high range | 30 samples at tt | | | 0.098 LSB | | spec, linearity, extracted leaves |
+| Settling, 0 -> 127 | high range, to 0.5 LSB | 239 | 257 | 303 ns | 500 ns | spec, settle, extracted leaves |
+| Settling, 127 -> 0 | high range, to 0.5 LSB | 387 | 392 | 448 ns | 500 ns (the project's own stretch row) | spec, settle, extracted leaves |
+| Supply power | code 64, high range, tt, 3.3 V, 27 C | | 1.69 | | 2.6 mW | spec, power, extracted leaves |
+| Amplifier input resistance at X | code 64, tt, both ranges | | 1706 | | 2000 ohm | spec, amp_ri, extracted leaves |
 | Output coefficient, code 0 | slope of I_out against V(iout) at vmid +- 0.1 V, both ranges | 0.213 | 0.229 | 0.243 % of span / V | | compliance, extracted core |
 | Output coefficient, code 64 | same | 0.181 | 0.199 | 0.218 % of span / V | | compliance, extracted core |
 | Output coefficient, code 127 | same | 0.206 | 0.234 | 0.271 % of span / V | | compliance, extracted core |
@@ -120,7 +120,7 @@ says so. LSB is 1 uA (low range) or 5 uA (high range); span is 127 LSB.
 | Supply coefficient, code 127 | same | 0.075 | 0.076 | 0.078 % of span / V | | compliance, extracted core |
 | Output voltage range, low end | current at codes 0, 64, 127 within 0.5 LSB of its value at vmid, both ranges | 0.571 | 0.612 | 0.652 V | | compliance, extracted core |
 | Output voltage range, high end | same | 2.408 | 2.684 | 2.888 V | | compliance, extracted core |
-| Model against transistors | worst code, both ranges | 0.0088 | 0.0091 | 0.0094 LSB | 0.3 LSB | model, Verilog-A model and extracted core |
+| Model against transistors | worst code, both ranges | 0.0088 | 0.0091 | 0.0094 LSB | 0.3 LSB | model, Verilog-A model and extracted leaves |
 | Smallest Vds - Vdsat | every current-carrying device, codes 0, 64, 127, both ranges | 0.108 | 0.171 | | 0.1 V (the design's budget, not a row) | oppoints, schematic |
 
 The output coefficient is small but not zero at code 64: the two output mirrors each carry the

@@ -54,3 +54,32 @@ core" come from the earlier runs with only hc_amp and both output mirrors drawn.
 | hc_omirror_p | M13, M14 (range switches) | sg13_hv_pmos | 4 / 0.5, 1 / 0.5 | 0.5 |
 | hc_omirror_n | M15, M16 (range switches) | sg13_hv_nmos | 4 / 0.6, 1 / 0.6 | 0.6 |
 | hc_bias | M3 (gate at vss) | sg13_hv_pmos | 1 / 0.5 | 0.5 |
+
+## CI time with every leaf drawn
+
+`.ci/run` on a clean clone of commit 0f6614c, with an empty HOME and the steering folder beside it,
+on this 8-core machine. Bench times come from the run folders' file times (wall: first start to
+last end; runs: the sum over corners and samples, about the CPU time, since every run is one
+ngspice thread):
+
+| Configuration | Bench | Runs | Wall (s) | Sum of runs (s) |
+|---|---|---|---|---|
+| core | array_coupling | 4 | 390 | 483 |
+| core | array_block | 4 | 140 | 188 |
+| core | the other seven block benches and placement | 32 | under 3 each | about 20 |
+| helm_current | linearity (30 samples, tt) | 30 | 1994 | 10391 |
+| helm_current | model | 4 | 854 | 1698 |
+| helm_current | settle | 4 | 219 | 327 |
+| helm_current | transfer | 4 | 45 | 148 |
+| helm_current | power | 1 | 30 | 30 |
+| helm_current | amp_ri | 1 | 11 | 11 |
+
+The core configuration's rows took 396 s and helm_current's spec check 2098 s; the faults ran
+after them (their time is in the closing note of this work, not here). Two samples of the linearity bench (23 and 28) held a point that KLU
+reached only through the transient fallback; the bench ran their low range again code by code, which
+took about 20 minutes each and set the bench's wall time. The run does not meet the plan's 30
+minutes or 180 CPU-minutes: the linearity bench alone summed 173 CPU-minutes, because the
+128-code sweep falls back to gmin stepping at a fifth of its points (signoff/pending: sweep_time),
+and the extracted array is larger than the schematic (1,048 devices with the dummy ring, and
+6,600 coupling capacitors). The runs of core and spec sum to about 230 CPU-minutes, so on a 2-core
+machine this CI would take about two hours, at CI's limit: the CI time stands in signoff/pending.
