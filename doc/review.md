@@ -74,12 +74,13 @@ ngspice thread):
 | helm_current | power | 1 | 30 | 30 |
 | helm_current | amp_ri | 1 | 11 | 11 |
 
-The core configuration's rows took 396 s and helm_current's spec check 2098 s; the faults ran
-after them (their time is in the closing note of this work, not here). Two samples of the linearity bench (23 and 28) held a point that KLU
+The whole run took 2973 s (49.5 minutes) and 281 CPU-minutes (the user time of `time`): core's
+rows 396 s, helm_current's spec check 2098 s and its two faults 424 s; both configurations ended
+as they should (core SIGNOFF OPEN on its two pending rows, helm_current SIGNOFF PASS). Two samples of the linearity bench (23 and 28) held a point that KLU
 reached only through the transient fallback; the bench ran their low range again code by code, which
 took about 20 minutes each and set the bench's wall time. The run does not meet the plan's 30
 minutes or 180 CPU-minutes: the linearity bench alone summed 173 CPU-minutes, because the
 128-code sweep falls back to gmin stepping at a fifth of its points (signoff/pending: sweep_time),
 and the extracted array is larger than the schematic (1,048 devices with the dummy ring, and
-6,600 coupling capacitors). The runs of core and spec sum to about 230 CPU-minutes, so on a 2-core
-machine this CI would take about two hours, at CI's limit: the CI time stands in signoff/pending.
+6,600 coupling capacitors). On a 2-core machine 281 CPU-minutes would take about 140 minutes, over
+CI's 120-minute limit: the CI time stands in signoff/pending.
