@@ -1,4 +1,4 @@
-* hc_array coupling: kicks on vbp, vbpc and rep from a 0 -> 127 code step, bias from hc_bias
+* hc_array coupling: kicks on vbp, vbpc and rep from a 0 -> 127 and a 127 -> 0 code step, bias from hc_bias
 
 .csparam supply={vdd}
 
@@ -24,9 +24,14 @@ vxmeter x_level x_meter 0
 rxinput x_meter x 1.7k
 xcx x vss cparasitic c=50f
 
-* every code pin steps 0 -> 1 at 100 ns with a 2 ns edge, through 1 kohm
-.param step_at=100n edge=2n stop_at=700n
-vstep step 0 dc 0 pwl(0 0 {step_at} 0 {step_at+edge} 1)
+* every code pin steps 0 -> 1 at 20 ns and back 1 -> 0 at 520 ns, each with a 2 ns edge, through
+* 1 kohm; the code current is read 500 ns after each step (the settle rows' time), so the down step
+* comes as soon as the up step's figure is taken
+.param up_at=20n down_at=520n stop_at=1020n edge=2n
+.csparam up_at={up_at}
+.csparam down_at={down_at}
+.csparam stop_at={stop_at}
+vstep step 0 dc 0 pwl(0 0 {up_at} 0 {up_at+edge} 1 {down_at} 1 {down_at+edge} 0)
 bdrive drive 0 v = {vdd} * v(step)
 rb6 drive b6 1k
 rb5 drive b5 1k
@@ -36,50 +41,50 @@ rb2 drive b2 1k
 rb1 drive b1 1k
 rb0 drive b0 1k
 
+* each operating point goes straight to gmin stepping: at ss_cold the plain Newton pass from zero
+* took about 90 s an operating point, as in the whole circuit (doc/design-notes.md)
+.options noopiter
+
 .control
 set num_threads=1
-save vbp vbpc rep x vxmeter#branch
+set wr_singlescale
+set wr_vecnames
+* each bit's two gate lines, probed inside the array (the extraction keeps their names)
+save vbp vbpc rep vxmeter#branch
+save v(xarray.b0_on) v(xarray.b0_off) v(xarray.b1_on) v(xarray.b1_off) v(xarray.b2_on) v(xarray.b2_off)
+save v(xarray.b3_on) v(xarray.b3_off) v(xarray.b4_on) v(xarray.b4_off) v(xarray.b5_on) v(xarray.b5_off)
+save v(xarray.b6_on) v(xarray.b6_off)
 
-* final code current from a DC point at code 127
-let final_current = 0
+* the up step's final code current from a DC point at code 127; an undefined vector takes the
+* else branch, so a failed analysis ends the run
+let final_up = 0
 alter vstep dc = 1
 op
 let found = length(i(vxmeter))
-if found = 0
+if found > 0
+  let const.final_up = i(vxmeter)
+else
   echo "array_coupling: no operating point at code 127"
   quit 1
 end
-let const.final_current = -i(vxmeter)
 alter vstep dc = 0
 
-tran 1n 700n
-let found = length(time)
-if found = 0
-  echo "array_coupling: the transient did not run"
+* both steps in one run; the transient's own operating point is the DC point at code 0, the down
+* step's final value. 10 ns steps at most: the edges take steps of well under 1 ns by themselves
+tran 1n $&stop_at 0 10n
+let last = time[length(time) - 1]
+if last > stop_at * 0.999999
+  let final_down = i(vxmeter)[0]
+else
+  echo "array_coupling: the transient stopped before $&stop_at s"
   quit 1
 end
+echo "array_coupling: code current $&final_up A at code 127 and $&final_down A at code 0"
 
-* levels just before the step, then the largest excursion after it
-meas tran vbp_before find v(vbp) at=95n
-meas tran vbpc_before find v(vbpc) at=95n
-meas tran rep_before find v(rep) at=95n
-meas tran vbp_top max v(vbp) from=100n to=700n
-meas tran vbp_bottom min v(vbp) from=100n to=700n
-meas tran vbpc_top max v(vbpc) from=100n to=700n
-meas tran vbpc_bottom min v(vbpc) from=100n to=700n
-meas tran rep_top max v(rep) from=100n to=700n
-meas tran rep_bottom min v(rep) from=100n to=700n
-meas tran code_current_600n find i(vxmeter) at=600n
-
-let vbp_kick_mv = 1000 * max(abs(vbp_top - vbp_before), abs(vbp_bottom - vbp_before))
-let vbpc_kick_mv = 1000 * max(abs(vbpc_top - vbpc_before), abs(vbpc_bottom - vbpc_before))
-let rep_kick_mv = 1000 * max(abs(rep_top - rep_before), abs(rep_bottom - rep_before))
-* the code current 500 ns after the step against its DC value, in 1 uA units
-let code_current_err_lsb = abs(-code_current_600n - const.final_current) / 1e-6
-echo "code current at 127: $&const.final_current A out of x into the amplifier"
-print vbp_kick_mv
-print vbpc_kick_mv
-print rep_kick_mv
-print code_current_err_lsb
+* the figures are taken from these files by helm/post_coupling.py
+wrdata coupling_wave.txt v(vbp) v(vbpc) v(rep) i(vxmeter) v(xarray.b0_on) v(xarray.b0_off) v(xarray.b1_on) v(xarray.b1_off) v(xarray.b2_on) v(xarray.b2_off) v(xarray.b3_on) v(xarray.b3_off) v(xarray.b4_on) v(xarray.b4_off) v(xarray.b5_on) v(xarray.b5_off) v(xarray.b6_on) v(xarray.b6_off)
+echo "edge_s final_a window_end_s" > coupling_steps.txt
+echo "$&up_at $&final_up $&down_at" >> coupling_steps.txt
+echo "$&down_at $&final_down $&stop_at" >> coupling_steps.txt
 .endc
 .end

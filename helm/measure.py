@@ -193,3 +193,55 @@ def band_edges(x, y, centre, band):
     below = np.flatnonzero(x < centre)[::-1]
     above = np.flatnonzero(x > centre)
     return edge(below), edge(above)
+
+
+def _checked_wave(time, *signals):
+    time = np.asarray(time, dtype=float)
+    signals = [np.asarray(signal, dtype=float) for signal in signals]
+    for signal in signals:
+        if time.ndim != 1 or signal.shape != time.shape:
+            raise ValueError(f"time and signal differ in shape: {time.shape} and {signal.shape}")
+    if not all(np.all(np.isfinite(values)) for values in (time, *signals)):
+        raise ValueError("the waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase")
+    return time, signals
+
+
+def _window(time, start, end):
+    if not start < end:
+        raise ValueError(f"the window ends at {end:g} s, not after its start at {start:g} s")
+    if time[0] > start + 1e-15 or time[-1] < end * (1 - 1e-9):
+        raise ValueError(f"the waveform runs from {time[0]:g} s to {time[-1]:g} s, "
+                         f"not over the window {start:g} s to {end:g} s")
+    inside = np.flatnonzero((time > start) & (time < end))
+    # the window's ends, interpolated, and every sample between them
+    return np.concatenate([[start], time[inside], [end]])
+
+
+def kick(time, signal, start, end):
+    """Largest distance of signal from its value at start, over start to end, either sign."""
+    time, (signal,) = _checked_wave(time, signal)
+    points = _window(time, start, end)
+    values = np.interp(points, time, signal)
+    return float(np.max(np.abs(values - values[0])))
+
+
+def crossing_level(time, upper, lower, start, end):
+    """The level at which upper, above lower at start, first meets lower between start and end.
+
+    Both are taken as straight lines between samples, so the crossing is interpolated between the
+    two samples around it. Lines that are level at start, or that do not meet, raise ValueError.
+    """
+    time, (upper, lower) = _checked_wave(time, upper, lower)
+    points = _window(time, start, end)
+    high = np.interp(points, time, upper)
+    gap = high - np.interp(points, time, lower)
+    if not gap[0] > 0:
+        raise ValueError(f"not above the other line at {start:g} s (by {gap[0]:g} V)")
+    met = np.flatnonzero(gap <= 0)
+    if met.size == 0:
+        raise ValueError(f"the lines do not cross between {start:g} s and {end:g} s")
+    after = met[0]
+    share = gap[after - 1] / (gap[after - 1] - gap[after])
+    return float(high[after - 1] + share * (high[after] - high[after - 1]))

@@ -51,6 +51,8 @@ The runs are:
   (the commit that added the drawn core).
 - crossings: `make crossings`, recorded in doc/crossings.md (extracted core; not rerun since).
 - mismatch300: `make mismatch300`, before the leaves were drawn (extracted core).
+- coupling: `signoff sim signoff/core.toml array_coupling --corner C` at the four corners, since the
+  bench steps both ways (doc/design-notes.md, "The coupling bench in both directions").
 
 | Figure | Value | Source | Run | Limit |
 |---|---|---|---|---|
@@ -78,8 +80,10 @@ The runs are:
 | Sink output against input at 64 uA | +0.003 to +0.009 % | extracted hc_sink | core | +-0.1 % (own row) |
 | Bias copies and unit against 10 uA and 1 uA | +0.39 to +0.55 % (the reference's 50 Mohm) | extracted hc_bias | core | +-1 % (own row) |
 | Group centroids; zero-code and INL under a 1 % gradient | 0 pitch; 0 and 0 LSB | placement table, checked against extracted hc_array | core | 0.5 pitch; 0.05 LSB (own rows) |
-| Kick on vbp, 0 -> 127 step | 0.88 to 0.97 mV | extracted hc_array, hc_bias, hc_sink | core | 1 mV (own row) |
-| Kick on rep, 0 -> 127 step | 2.85 to 3.08 mV, missed (signoff/pending) | extracted hc_array, hc_bias, hc_sink | core | 1 mV (own row) |
+| Kick on vbp, 0 -> 127 step | 0.88 to 0.97 mV | extracted hc_array, hc_bias, hc_sink | coupling | 1 mV (own row, worse step) |
+| Kick on vbp, 127 -> 0 step | 0.90 to 3.38 mV (worst ss_hot), missed at ss_hot and ss_cold (signoff/pending) | extracted hc_array, hc_bias, hc_sink | coupling | 1 mV (own row, worse step) |
+| Kick on rep, 0 -> 127 step | 2.85 to 3.08 mV, missed (signoff/pending) | extracted hc_array, hc_bias, hc_sink | coupling | 1 mV (own row, worse step) |
+| Kick on rep, 127 -> 0 step | 2.22 to 2.79 mV, missed (signoff/pending) | extracted hc_array, hc_bias, hc_sink | coupling | 1 mV (own row, worse step) |
 | Bit driver edge into a drawn steering line | 4.7 to 9.2 ns, missed (signoff/pending) | extracted hc_inv | core | 5 ns (own row) |
 | b6 against replica mean vdd, code 64, tt | 0.22 uV | rc-extracted hc_array | `make array_ir` | 30 uV (the plan's budget) |
 | Smallest Vds - Vdsat, codes 0, 64, 127, both ranges | 0.108 V (ss_hot), 0.109 V (ss_cold), 0.129 V (ff_hot), 0.171 V (tt) | schematic | oppoints | 0.1 V (the plan's budget, not a row) |
@@ -87,10 +91,11 @@ The runs are:
 The mismatch rows ran on the extracted leaves, where each drawn device draws its own mismatch, as
 on silicon. Every row also held at the eight crossings beyond the locked corners with the drawn core
 (doc/crossings.md); there the smallest Vds - Vdsat falls to 0.034 V (hc_amp M3 at sf_hot), still in
-saturation. The crossings were not rerun with every leaf drawn. Two rows of the project's own miss
+saturation. The crossings were not rerun with every leaf drawn. Three rows of the project's own miss
 on the drawn array and stand in signoff/pending with their attempts: the kick on rep and the bit
-drivers' edge. Larger drivers meet both, but make the 128-code sweep fall back at nearly every
-point (doc/design-notes.md).
+drivers' edge, which larger drivers meet but which make the 128-code sweep fall back at nearly every
+point, and the kick on vbp on the 127 -> 0 step, on which each bit's drivers break before they make
+(doc/design-notes.md).
 
 The Verilog-A model (model/helm_current.va, compiled with OpenVAF) is
 

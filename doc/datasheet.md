@@ -262,5 +262,8 @@ core: hc_array 21586 um2, hc_sink 13669 um2, hc_omirror_n 8722 um2, hc_bias 6073
   design's 1 mV, and the bit drivers take 4.7 to 9.2 ns for an edge into a drawn steering line,
   against 5 ns (signoff/pending: core:spec:array_rep_kick, core:spec:inv_edge). Larger drivers
   meet both but make the 128-code sweep fall back at nearly every point (doc/design-notes.md).
+- On a 127 -> 0 step the bias line vbp moves 0.90 to 3.38 mV (worst ss_hot) for a few
+  nanoseconds, against the design's 1 mV, and rep 2.22 to 2.79 mV: on that edge each bit's
+  drivers break before they make (signoff/pending: core:spec:array_vbp_kick).
 - Samples 148 and 209 of the 300-sample record were solved by other means and work; the cause of
   their failed sweeps was the bench's reference source, now mended (doc/design-notes.md).

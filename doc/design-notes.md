@@ -280,6 +280,85 @@ The same trade holds the range inverter's own row. Each drawn steering line carr
 inverter of 2/0.6 and 4/0.5 um takes 4.7 to 9.2 ns for its slower edge against the plan's 5 ns
 (4x wider: 1.4 to 2.5 ns). The row inv_edge stands in signoff/pending for the same reason.
 
+## The coupling bench in both directions
+
+The coupling bench (benches/array_coupling.sp, row pair array_vbp_kick and array_rep_kick of
+signoff/core.toml) first stepped the code 0 -> 127 only, the step that turns units on. It now steps
+0 -> 127 at 20 ns and back 127 -> 0 at 520 ns in one transient, each step with its own DC final
+value (an operating point at code 127, and the transient's own operating point at code 0), and
+helm/post_coupling.py takes from its waveform the kicks on vbp, vbpc and rep and the code current
+500 ns after each step, both directions and the worse of the two, which the rows read. It also
+prints the level at which each bit's two gate lines cross on each edge, probed inside the array as
+v(xarray.bK_on) and v(xarray.bK_off): the extracted hc_array keeps those net names, and the post
+script checks every column of the waveform by name, so a probe that finds no net fails the run.
+No measurement can fail quietly into a figure: the deck ends with an error when an operating
+point or the transient fails, and the post script fails on a missing column or file, a pair of
+lines that does not cross, a window that the waveform does not cover, or a point held only by
+the transient fallback (tests/test_coupling.py).
+Figures below are from `signoff sim signoff/core.toml array_coupling --corner C`, on the extracted
+hc_array, hc_bias and hc_sink, with the first drivers (hc_inv chains); they are not yet from a
+`signoff run` of core.toml.
+
+| Corner | vbp up / down (mV) | vbpc up / down (mV) | rep up / down (mV) | code current up / down (LSB) | lines cross, up / down (V) |
+|---|---|---|---|---|---|
+| tt | 0.954 / 0.951 | 12.4 / 68.3 | 3.04 / 2.53 | 0.021 / 0.020 | 0.36 to 0.58 / 2.35 to 2.65 |
+| ss_hot | 0.883 / 3.38 | 10.5 / 127.6 | 2.85 / 2.32 | 0.021 / 0.022 | 0.32 to 0.52 / 2.14 to 2.42 |
+| ss_cold | 0.943 / 1.26 | 11.5 / 86.6 | 3.01 / 2.22 | 0.020 / 0.020 | 0.24 to 0.41 / 2.04 to 2.34 |
+| ff_hot | 0.970 / 0.900 | 13.4 / 52.9 | 3.08 / 2.79 | 0.022 / 0.020 | 0.48 to 0.74 / 2.64 to 2.95 |
+
+The step that turns units off is the worse one for vbp and vbpc. The chain of two inverters lets
+the off line follow the on line, so each bit makes before it breaks on the up step (the lines cross
+low, both switches on) and breaks before it makes on the down step (they cross at 2.04 to 2.95 V,
+both switches off). On the b6 lines at tt the on line passes mid-supply 3.6 ns after the down step
+and the off line 9.3 ns after it (4.7 and 12.4 ns at ss_hot); vbpc peaks at 7.5 ns (10.5 ns), while
+every unit's current has nowhere to go. So array_vbp_kick, met on the up step, misses at ss_cold
+(1.26 mV) and ss_hot (3.38 mV), and stands in signoff/pending with array_rep_kick; rep is worse on
+the up step at every corner. The figures of the up step agree with the bench's first form within
+0.2 % (tt: vbp 0.953 against 0.954 mV, rep 3.041 against 3.037 mV, vbpc 12.33 against 12.36 mV).
+
+Cost, as the user time of `time signoff sim signoff/core.toml array_coupling --corner C`, one run
+at a time or two side by side:
+
+| Corner | first form, one step (s) | both steps (s) |
+|---|---|---|
+| tt | 31.1 | 19.9 |
+| ss_hot | 32.2 | 24.4 |
+| ss_cold | 398.8 | 22.1 |
+| ff_hot | 32.9 | 26.0 |
+| sum | 495 | 92 |
+
+Three changes keep the second step within the first one's cost. The transient's step is at most
+10 ns instead of 1 ns (the edges take steps down to 10 ps by themselves: 71 to 86 points in the
+40 ns after each step), which took the transient from 757 to about 260 points for 1020 ns instead
+of 700 ns. The code current is read 500 ns after each step, so the down step follows the up step
+by 500 ns, and the first step comes at 20 ns instead of 100 ns. At ss_cold these alone gave 302 s:
+each of the two operating points took about 88 s and the transient 120 s. The option `noopiter`,
+which the whole circuit's configuration already sets (see "Operating points took minutes at
+ss_cold"), brought the operating points to 4 to 6 s each, and the transient as well ran about
+twenty times faster after them, with the same 262 points and the same figures to five digits; why
+the transient gained was not examined. A run with KLU instead (ss_cold, before `noopiter`) took
+10 s for both operating points, but its transient had not finished after 7 minutes and was
+stopped, so the bench keeps Sparse.
+
+### How much of rep's kick is the steering lines' capacitance
+
+A copy run at tt took out the 14 capacitors between rep and the steering lines b0_on to b6_off
+(16.4 fF in all, 8.3 fF from the on lines and 8.1 fF from the off lines, of 1689 fF of coupling on
+rep) from a copy of the extracted array, and ran the same deck on it:
+
+    grep -vE '^C\S+ (b[0-6]_o(n|ff) rep|rep b[0-6]_o(n|ff)) ' build/extracted/hc_array.spice \
+        > scratch/hc_array_norep.spice
+    # a copy of signoff/core.toml whose hc_array entry adds extracted = "scratch/hc_array_norep.spice"
+    signoff sim scratch/core_norep.toml array_coupling --corner tt
+
+| tt | rep up (mV) | rep down (mV) | vbp up / down (mV) | vbpc up / down (mV) |
+|---|---|---|---|---|
+| extracted array | 3.037 | 2.530 | 0.954 / 0.951 | 12.4 / 68.3 |
+| without the lines' capacitance to rep | 1.150 | 0.975 | 0.953 / 0.951 | 12.4 / 68.3 |
+
+That coupling is 62 % of rep's kick on the up step and 61 % on the down step; vbp and vbpc do not
+change. What is left on the up step, 1.15 mV, still misses the 1 mV row.
+
 ## The linearity sweep on the drawn leaves
 
 With every leaf extracted, the Sparse solver took 18.5 minutes for one linearity sample at tt

@@ -176,7 +176,7 @@ capacitance-only extraction, and one row set on each block alone at the four loc
 | array_step | hc_array | full-scale step against 127 units taken from the replica | -0.2 to 0.2 % | a lost or extra unit is 0.79 % |
 | placement_centroid | hc_array | farthest group centroid from the centre, from the table | 0.5 pitch | the plan's placement rule |
 | placement_gradient_zero, placement_gradient_inl | hc_array | zero-code and worst INL under a 1 % linear gradient, worst direction | 0.05 LSB each | the plan's placement rule |
-| array_vbp_kick, array_rep_kick | hc_array | largest move of vbp and of rep after a 0 -> 127 step, with hc_bias and hc_sink | 1 mV each | R5-2 of the design review |
+| array_vbp_kick, array_rep_kick | hc_array | largest move of vbp and of rep after a 0 -> 127 or a 127 -> 0 step, the worse of the two, with hc_bias and hc_sink | 1 mV each | R5-2 of the design review |
 
 The placement bench (helm/placement.py) computes its figures from the table, and first checks that
 the extracted array holds the table's units: as many in each group, and each code group's switches
@@ -189,6 +189,11 @@ array_step -4e-5 % at worst; the placement rows 0; array_vbp_kick 0.88 to 0.97 m
 and stand in signoff/pending (doc/design-notes.md): inv_edge at 4.7 to 9.2 ns and array_rep_kick at
 2.85 to 3.08 mV. The coupling bench also prints vbpc's kick, 10.5 to 13.4 mV, and the code current
 500 ns after the step, within 0.022 LSB of its DC value at code 127.
+The coupling bench now steps back 127 -> 0 as well, and its rows read the worse step. On that step
+(`signoff sim signoff/core.toml array_coupling` at the four corners) vbp moves 0.90 to 3.38 mV,
+so array_vbp_kick misses at ss_hot and ss_cold and stands in signoff/pending too, vbpc 53 to
+128 mV and rep 2.22 to 2.79 mV; each bit's drivers break before they make on that edge
+(doc/design-notes.md, "The coupling bench in both directions").
 
 The eps rows alone cannot hold the NMOS trim at every corner: eps_n of the drawn mirror runs from
 0.10 % (ss_hot) to 0.33 % (ff_hot), more than the 0.2 % that the trim is worth, so a lost trim lands

@@ -39,7 +39,7 @@ core" come from the earlier runs with only hc_amp and both output mirrors drawn.
 | R3-4 | closed | The NMOS segment fingers are drawn at 14.97 um against the diode's 15.00 um. The row trim_n holds the drawn ratio (both drains at the diode's level) at -0.204 % at every corner and crossing, within -0.3 to -0.1 %, and the planted fault lost_segment_trim (fingers at 15.00 um) fails it while LVS still matches (core). eps_n is 0.102 to 0.333 % over the four corners, within its row. |
 | R3-5 | closed | 50 fF on X and 30 fF on dp, dn and iout are cap_cpara in spice/helm_current.spice; the drawn cells lost their estimated loads. |
 | R5-1 | closed | Both circuit faults patch the placement table (tests/faults/crossed_steering_lines.patch crosses every steer line; tests/faults/replica_one_short.patch makes one replica position a dummy), and their build step (`make array layout`, with `model` for the second) regenerates the netlist and redraws the array, so the extracted array carries the slip and LVS matches it. Their figures on the drawn array are in the CI section below. |
-| R5-2 | open on rep | vbp and vbpc run between vdd tracks under a vdd plate, x and rep are kept from the steering lines by vss lines, and each bit's two lines run side by side. On a 0 -> 127 step vbp moves 0.88 to 0.97 mV (row array_vbp_kick, met) and rep 2.85 to 3.08 mV (row array_rep_kick, missed, in signoff/pending) for a few nanoseconds; the code current 500 ns after the step is within 0.022 LSB of its final value (core). The cause (the skew between each bit's on and off edges) and five attempts are in doc/design-notes.md. |
+| R5-2 | open on rep, and on vbp for the 127 -> 0 step | vbp and vbpc run between vdd tracks under a vdd plate, x and rep are kept from the steering lines by vss lines, and each bit's two lines run side by side. On a 0 -> 127 step vbp moves 0.88 to 0.97 mV and rep 2.85 to 3.08 mV for a few nanoseconds; the code current 500 ns after the step is within 0.022 LSB of its final value (core). The bench now steps back 127 -> 0 as well, and the rows take the worse step: there vbp moves 0.90 to 3.38 mV and rep 2.22 to 2.79 mV, since each bit's drivers break before they make on that edge (`signoff sim signoff/core.toml array_coupling` at the four corners); both rows miss and stand in signoff/pending. The cause (the skew between each bit's on and off edges) and five attempts are in doc/design-notes.md, with the runs of both steps. |
 | R5-5 | closed | The placement rows read the table: every centroid at the centre (0 pitch), and zero-code and endpoint INL under a 1 % gradient of 0 LSB in every direction (core, rows placement_*); the bench also checks that the extracted array holds the table's units and steering. An rc extraction of the array (`make array_ir`, tt) puts the b6 group's mean vdd 0.22 uV above the replica's, against 30 uV, and moves the zero-code output by 1.3e-4 LSB (doc/layout.md). |
 | R6-1 | closed | hc_cell is listed with its layout and takes the model bench, whose unit run holds it (`signoff/helm_current.toml`); the models check passes with the array and every leaf listed (CI section below). |
 | R6-3 | closed | hc_cell lost its x-bus load with its drawing and the generator writes no wire loads; LVS of hc_cell and hc_array matches (core). The estimates for the wires between cells (x, rep, vbp, vbpc, ibn, iba, dp, dn, iout) are in spice/helm_current.spice. |
