@@ -1,4 +1,4 @@
-* hc_inv: the range inverter's edges into rngb, the range switches of both output mirrors
+* hc_inv: edges into the largest bit line
 
 .csparam supply={vdd}
 
@@ -12,19 +12,17 @@ rdrive drive a 1k
 
 xdut vdd vss a y hc_inv
 
-* rngb's gates: M13 of hc_omirror_p (PMOS 4/0.5 um, source on dp, about 1.9 V) and M16 of
-* hc_omirror_n (NMOS 1/0.6 um, source at vss)
-xm13 gate_p y dp_level vdd sg13_hv_pmos w=4u l=0.5u
-vdp dp_level 0 {vdd - 1.4}
-xm16 gate_n y vss vss sg13_hv_nmos w=1u l=0.6u
-rgate_p gate_p 0 100k
-rgate_n gate_n vdd 100k
-* wire: 200 um of Metal2 to each mirror
-xwire y vss cparasitic c=60f
+* 64 steering switches as in a unit: source on the cascode drain, about 2 V; drain at X
+xswitches x_level y cascode_level vdd sg13_hv_pmos w=1u l=0.5u m=64
+vcascode cascode_level 0 2.0
+vx x_level 0 {0.42 * vdd}
+* wire: the drawn b6 line, 15 rows of Metal3 with their stubs and the Metal4 bus, 1.1 pF in
+* the extraction of hc_array
+xwire y vss cparasitic c=1.1p
 
 .control
 set num_threads=1
-tran 0.02n 420n
+tran 0.05n 420n
 let low = 0.1 * supply
 let high = 0.9 * supply
 * a rises at 20 ns, so y falls; a falls at 222 ns, so y rises
@@ -34,10 +32,10 @@ meas tran rise_start when v(y)=$&low rise=1
 meas tran rise_end when v(y)=$&high rise=1
 let inv_fall_ns = 1e9 * (fall_end - fall_start)
 let inv_rise_ns = 1e9 * (rise_end - rise_start)
-let rng_edge_ns = inv_rise_ns
+let inv_edge_ns = inv_rise_ns
 if inv_fall_ns > inv_rise_ns
-  let rng_edge_ns = inv_fall_ns
+  let inv_edge_ns = inv_fall_ns
 end
-print inv_rise_ns inv_fall_ns rng_edge_ns
+print inv_rise_ns inv_fall_ns inv_edge_ns
 .endc
 .end
