@@ -2,7 +2,7 @@
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LEAVES   := hc_bias hc_cell hc_inv hc_sink hc_amp hc_omirror_p hc_omirror_n
+LEAVES   := hc_bias hc_cell hc_inv hc_driver hc_sink hc_amp hc_omirror_p hc_omirror_n
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 DRAWN    := hc_amp hc_omirror_p hc_omirror_n hc_sink hc_bias hc_inv hc_cell hc_array
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)

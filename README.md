@@ -10,7 +10,7 @@ from the summing node above code 64 and sources it below.
 ```
  iref 10 uA ──► hc_bias ──vbp, vbpc──┬──────────────────────────┐
                   │  │               ▼                          ▼
- b6..b0 ──► hc_inv pairs ──► hc_array: 127 cascoded PMOS    replica: 64 units,
+ b6..b0 ──► hc_driver x7 ──► hc_array: 127 cascoded PMOS    replica: 64 units,
                   │  │        units in binary groups,        always on
                   │  │        steered to X or to vss               │ 64 Iu
                   │  │               │ code x Iu                   ▼
@@ -50,6 +50,8 @@ The runs are:
 - oppoints: `signoff sim signoff/helm_current.toml oppoints --schematic` at the four corners
   (the commit that added the drawn core).
 - crossings: `make crossings`, recorded in doc/crossings.md (extracted core; not rerun since).
+- driver: `signoff sim signoff/core.toml driver_block -j 1`, the make-before-break bit driver alone on
+  its schematic at the four corners; the drawn array still holds the two hc_inv a bit that it replaces.
 - mismatch300: `make mismatch300`, before the leaves were drawn (extracted core).
 
 | Figure | Value | Source | Run | Limit |
@@ -80,7 +82,9 @@ The runs are:
 | Group centroids; zero-code and INL under a 1 % gradient | 0 pitch; 0 and 0 LSB | placement table, checked against extracted hc_array | core | 0.5 pitch; 0.05 LSB (own rows) |
 | Kick on vbp, 0 -> 127 step | 0.88 to 0.97 mV | extracted hc_array, hc_bias, hc_sink | core | 1 mV (own row) |
 | Kick on rep, 0 -> 127 step | 2.85 to 3.08 mV, missed (signoff/pending) | extracted hc_array, hc_bias, hc_sink | core | 1 mV (own row) |
-| Bit driver edge into a drawn steering line | 4.7 to 9.2 ns, missed (signoff/pending) | extracted hc_inv | core | 5 ns (own row) |
+| Bit driver (hc_driver) edge into the b6 line's load | 2.0 to 3.4 ns (worst ss_hot) | schematic hc_driver (not drawn yet) | driver | 5 ns (own row) |
+| Bit driver make before break, either edge of the bit | 0.14 to 0.72 ns (least ff_hot) | schematic hc_driver (not drawn yet) | driver | above 0 (own row) |
+| Range inverter (hc_inv) edge into a drawn steering line | 4.7 to 9.2 ns, missed (signoff/pending) | extracted hc_inv | core | 5 ns (own row) |
 | b6 against replica mean vdd, code 64, tt | 0.22 uV | rc-extracted hc_array | `make array_ir` | 30 uV (the plan's budget) |
 | Smallest Vds - Vdsat, codes 0, 64, 127, both ranges | 0.108 V (ss_hot), 0.109 V (ss_cold), 0.129 V (ff_hot), 0.171 V (tt) | schematic | oppoints | 0.1 V (the plan's budget, not a row) |
 

@@ -24,7 +24,7 @@ supply of 3.0 to 3.6 V at -40 to 85 C.
 ```
  iref (10 uA out) ──► hc_bias ──vbp, vbpc──┬──────────────────────────┐
                         │  │               ▼                          ▼
- b6..b0 ──► hc_inv pairs ──► hc_array: 127 cascoded PMOS    replica: 64 units,
+ b6..b0 ──► hc_driver x7 ──► hc_array: 127 cascoded PMOS    replica: 64 units,
                         │  │        units in binary groups,        always on
                         │  │        steered to X or to vss               │ 64 Iu
                         │  │               │ code x Iu                   ▼
@@ -259,8 +259,11 @@ core: hc_array 21586 um2, hc_sink 13669 um2, hc_omirror_n 8722 um2, hc_bias 6073
 - At three crossings the smallest Vds - Vdsat is below the design's 0.1 V budget
   (signoff/pending: headroom_crossings). The crossings were not rerun on the drawn leaves.
 - On a 0 -> 127 step the replica bus rep moves 2.85 to 3.08 mV for a few nanoseconds, against the
-  design's 1 mV, and the bit drivers take 4.7 to 9.2 ns for an edge into a drawn steering line,
-  against 5 ns (signoff/pending: core:spec:array_rep_kick, core:spec:inv_edge). Larger drivers
-  meet both but make the 128-code sweep fall back at nearly every point (doc/design-notes.md).
+  design's 1 mV, on the drawn array with its first drivers (two hc_inv a bit), which take 4.7 to
+  9.2 ns for an edge into a drawn steering line, against 5 ns (signoff/pending:
+  core:spec:array_rep_kick, core:spec:inv_edge). The schematic now drives each bit with hc_driver,
+  whose lines make before they break and edge in 2.0 to 3.4 ns; it is not drawn yet, and with it
+  the 128-code sweep falls back at every point at tt, so a linearity sample takes about four times
+  as long (doc/design-notes.md, "The bit drivers broke before they made").
 - Samples 148 and 209 of the 300-sample record were solved by other means and work; the cause of
   their failed sweeps was the bench's reference source, now mended (doc/design-notes.md).

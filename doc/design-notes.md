@@ -294,3 +294,81 @@ only the transient fallback reached, so the post script refused them and the mis
 range with KLU as the model bench does, and where a sweep stops or holds such a point, runs that
 range again code by code from fresh operating points, with Sparse for a code that KLU cannot
 solve. Every retry is written in the sample's command.log.
+
+## The bit drivers broke before they made
+
+With two hc_inv a bit, the off line's inverter takes the on line as its input. When a bit falls,
+the on line rises first and the off line falls only after it, so the x switch lets go before the
+dump switch takes the unit current, and the cascode drain has nowhere to put it: from the on line
+passing the switch's conduction level to the off line passing it, 6.8 ns at tt and 10.0 ns at
+ss_hot, break first. The conduction level is the gate voltage at which one steering switch (1/0.5
+um, source at 2 V, drain at 0.42 vdd, bulk at vdd) carries the 1 uA unit: 0.73 to 0.81 V over
+the four corners. The same pair takes 6.4 ns (tt) and 10.1 ns (ss_hot) for its slower edge into
+the drawn b6 line. Figures from benches/driver_block.sp with the two hc_inv (4/0.5 and 2/0.6 um)
+as the driver, on the schematic.
+
+hc_driver replaces the pair. Each line is a NOR of the bit (or its complement) and the other
+line, buffered by two inverters, with the feedback taken from the buffered line, so a line rises
+only once its partner has fallen. The falling line is 3 gate stages from b and the rising line 6
+when b rises (4 and 7 when it falls). Each NOR's stack node has a tie NMOS gated by the upper
+PMOS's input, so no node is held by leakage alone in either static state. On the schematic
+(`signoff sim signoff/core.toml driver_block -j 1`) the slower edge is 2.0 to 3.4 ns (worst
+ss_hot), the lines cross at 0.47 to 0.68 V (ss_cold to ff_hot), below the conduction level of the
+same corner, and the make leads the break by 0.14 ns (ff_hot) to 0.72 ns (ss_hot) on both edges
+of b. Into a b0 line (one switch, 0.8 pF) the lead is 0.20 to 0.65 ns.
+
+The hope was that the same order in Newton's iterations would also stop the 128-code sweep from
+falling back, since with the two hc_inv only steps that turn the b0 unit off fell back. It does
+not. Four candidates were sized for the edge at ss_hot and judged, with the two hc_inv first:
+
+| Candidate | Sizes (W/L um) | Edge, ss_hot (ns) | Crossing, b rising / falling, ss_hot (V) | Make before break, worst corner (ns) | Gmin points, low range, tt | Same, ss_cold | One sample, tt (s) |
+|---|---|---|---|---|---|---|---|
+| two hc_inv (today) | 4/0.5, 2/0.6 each | 10.1 | 0.49 / 2.34 | -10.0 (ss_hot, b falling) | 25 (16,056 iterations) | 128 (81,783) | 184 |
+| a: cross-coupled NOR pair | NOR PMOS 20/0.5 + 20/0.5, NMOS 3.5/0.6 (bit) and 1/0.6 (feedback), tie 0.5/0.6; complement 4/0.5, 2/0.6 | 4.4 | 0.59 / 0.59 | -0.03 (ff_hot) | 128 (70,417) | 125 (79,949) | 890 |
+| b: as a, each line buffered, feedback from the buffered line (chosen) | NOR 4/0.5 + 4/0.5, 1/0.6 + 1/0.6, tie 0.5/0.6; inverters 4/0.5, 2/0.6 and 12/0.5, 4/0.6; complement 2/0.5, 1/0.6 | 3.4 | 0.56 / 0.55 | +0.14 (ff_hot) | 128 (60,592) | 125 (78,419) | 787 |
+| c: each line a NOR of the bit and its copy delayed by two inverters, no feedback | NOR as a with 24/0.5 PMOS; delay inverters 1/0.5, 0.5/0.6 | 3.4 | 0.65 / 1.34 | -1.22 (ss_hot, b falling) | 128 (69,828) | C_SSCOLD | C_SAMPLE |
+| d: on line from an inverter whose input falls late, off line a NOR of the on line and the complement | delay inverter 0.5/2.5 PMOS; on inverter 12/0.5, 4/0.6; NOR 24/0.5 + 24/0.5, 3.5/0.6 + 1/0.6 | 3.8 | 0.63 / 0.60 | -0.12 (ff_hot, b rising) | 128 (73,401) | D_SSCOLD | D_SAMPLE |
+
+Edges, crossings and the make-before-break lead come from benches/driver_block.sp at the four
+corners with each candidate as the driver, on the schematic. The gmin points are the points of
+one low-range sweep (`dc vcode 0 127 1` with `.options klu`, the transistor sweep of
+helm/model_bench.py) that ran dynamic gmin stepping, the first point included, counted from
+ngspice's "Starting dynamic gmin stepping" notes, with the Newton iterations of `rusage`. They
+ran on the whole circuit with every leaf extracted (the netlist that `signoff sim
+signoff/helm_current.toml transfer --corner tt` writes, on commit 47920cf), with the 28 driver
+devices of the extracted hc_array removed and the candidate, as schematic, put on the same nets;
+the two hc_inv row is that netlist as extracted. One sample is the analysis time of the low and
+the high range sweep at tt, each one ngspice thread, three or four run side by side on the
+shared 8-core machine. No sweep held a point by the transient fallback.
+
+Every candidate falls back at every point at tt, five times as often as the two hc_inv, and a
+sample takes four times as long; at ss_cold every driver falls back at nearly every point. Single
+steps from code 14 to 34 at tt (each step a two-point sweep from a fresh operating point, on the
+same netlist) show why the order can't be designed into the sweep:
+
+| Driver on the array's lines | Steps that fell back, of 20 |
+|---|---|
+| two hc_inv | 7, each a step that turns the b0 unit off |
+| two hc_inv, PMOS 10 % wider | 6 |
+| two hc_inv, the off line's inverter twice as wide | 6 |
+| two hc_inv, the on line's inverter twice as wide | 19, turning units on as well as off |
+| two hc_inv, both twice as wide | 20 |
+| behavioural lines (tanh steps flat at the rails), on from the bit and off from on | 20 |
+| behavioural lines, both from the bit | 18 |
+| behavioural lines, cross-coupled NOR | 20 |
+| candidate a | 11 of the first 12 (the run was stopped there) |
+| candidate d, its delay PMOS 0.5/2 um | 20 |
+
+The steering lines drive only gates, and the kit's model has no gate current, so in DC the driver
+is decoupled from the array: the array sees, iteration by iteration, the gate voltages that the
+driver's own Newton iteration passes through, overshoots included. Behavioural lines that land on
+their rails without overshoot lose nearly every step in every order, and doubling the on line's inverter
+alone loses the steps that turn a unit on, which the order did not touch. So the two hc_inv of
+4/0.5 and 2/0.6 um are a fortunate case of that sequence, not an order that a driver can be built
+to: the sweep's convergence from its neighbour is the array's and the solver's, and its cure
+belongs to the sweep (signoff/pending: sweep_time). No candidate lowered the fallbacks, so the
+chosen driver is the one that best meets the edge and the make-before-break order: b, the only
+one with the make first at all four corners, with the most margin on the edge and the smallest
+area (68 um of gate width against 96 um for a). Its cost is the sweep: the linearity sample at tt
+takes about 790 s of analysis against 184 s. The drawn array still holds the two hc_inv until its
+driver row is redrawn, so the coupling row (array_rep_kick) has not run with hc_driver.

@@ -50,6 +50,8 @@ core" come from the earlier runs with only hc_amp and both output mirrors drawn.
 |---|---|---|---|---|
 | hc_inv | M1 | sg13_hv_nmos | 2 / 0.6 | 0.6 |
 | hc_inv | M2 | sg13_hv_pmos | 4 / 0.5 | 0.5 |
+| hc_driver | M2, M5, M6, M7, M9, M11, M14, M15, M16, M18, M20 | sg13_hv_nmos | 0.5 to 4 / 0.6 | 0.6 |
+| hc_driver | M1, M3, M4, M8, M10, M12, M13, M17, M19 | sg13_hv_pmos | 2 to 12 / 0.5 | 0.5 |
 | hc_cell | M3, M4 (steering pair) | sg13_hv_pmos | 1 / 0.5 | 0.5 |
 | hc_omirror_p | M13, M14 (range switches) | sg13_hv_pmos | 4 / 0.5, 1 / 0.5 | 0.5 |
 | hc_omirror_n | M15, M16 (range switches) | sg13_hv_nmos | 4 / 0.6, 1 / 0.6 | 0.6 |
