@@ -326,8 +326,8 @@ not. Four candidates were sized for the edge at ss_hot and judged, with the two 
 | two hc_inv (today) | 4/0.5, 2/0.6 each | 10.1 | 0.49 / 2.34 | -10.0 (ss_hot, b falling) | 25 (16,056 iterations) | 128 (81,783) | 184 |
 | a: cross-coupled NOR pair | NOR PMOS 20/0.5 + 20/0.5, NMOS 3.5/0.6 (bit) and 1/0.6 (feedback), tie 0.5/0.6; complement 4/0.5, 2/0.6 | 4.4 | 0.59 / 0.59 | -0.03 (ff_hot) | 128 (70,417) | 125 (79,949) | 890 |
 | b: as a, each line buffered, feedback from the buffered line (chosen) | NOR 4/0.5 + 4/0.5, 1/0.6 + 1/0.6, tie 0.5/0.6; inverters 4/0.5, 2/0.6 and 12/0.5, 4/0.6; complement 2/0.5, 1/0.6 | 3.4 | 0.56 / 0.55 | +0.14 (ff_hot) | 128 (60,592) | 125 (78,419) | 787 |
-| c: each line a NOR of the bit and its copy delayed by two inverters, no feedback | NOR as a with 24/0.5 PMOS; delay inverters 1/0.5, 0.5/0.6 | 3.4 | 0.65 / 1.34 | -1.22 (ss_hot, b falling) | 128 (69,828) | C_SSCOLD | C_SAMPLE |
-| d: on line from an inverter whose input falls late, off line a NOR of the on line and the complement | delay inverter 0.5/2.5 PMOS; on inverter 12/0.5, 4/0.6; NOR 24/0.5 + 24/0.5, 3.5/0.6 + 1/0.6 | 3.8 | 0.63 / 0.60 | -0.12 (ff_hot, b rising) | 128 (73,401) | D_SSCOLD | D_SAMPLE |
+| c: each line a NOR of the bit and its copy delayed by two inverters, no feedback | NOR PMOS 24/0.5 + 24/0.5, NMOS 3.5/0.6 (bit) and 1/0.6 (copy), tie 0.5/0.6; complement 4/0.5, 2/0.6; delay inverters 1/0.5, 0.5/0.6 | 3.4 | 0.65 / 1.34 | -1.22 (ss_hot, b falling) | 128 (69,828) | 126 (80,753) | 903 |
+| d: on line from an inverter whose input falls late, off line a NOR of the on line and the complement | delay inverter 0.5/2.5 and 2/0.6, then 4/0.5, 2/0.6; on inverter 12/0.5, 4/0.6; NOR 24/0.5 + 24/0.5, 3.5/0.6 (complement) and 1/0.6 (on line), tie 0.5/0.6; complement 4/0.5, 2/0.6 | 3.8 | 0.63 / 0.60 | -0.12 (ff_hot, b rising) | 128 (73,401) | 128 (82,688) | 924 |
 
 Edges, crossings and the make-before-break lead come from benches/driver_block.sp at the four
 corners with each candidate as the driver, on the schematic. The gmin points are the points of
@@ -335,14 +335,16 @@ one low-range sweep (`dc vcode 0 127 1` with `.options klu`, the transistor swee
 helm/model_bench.py) that ran dynamic gmin stepping, the first point included, counted from
 ngspice's "Starting dynamic gmin stepping" notes, with the Newton iterations of `rusage`. They
 ran on the whole circuit with every leaf extracted (the netlist that `signoff sim
-signoff/helm_current.toml transfer --corner tt` writes, on commit 47920cf), with the 28 driver
+signoff/helm_current.toml transfer --corner tt` writes, on commit 47920cf, under each corner's
+models and options as signoff writes them), with the 28 driver
 devices of the extracted hc_array removed and the candidate, as schematic, put on the same nets;
 the two hc_inv row is that netlist as extracted. One sample is the analysis time of the low and
 the high range sweep at tt, each one ngspice thread, three or four run side by side on the
 shared 8-core machine. No sweep held a point by the transient fallback.
 
 Every candidate falls back at every point at tt, five times as often as the two hc_inv, and a
-sample takes four times as long; at ss_cold every driver falls back at nearly every point. Single
+sample takes four to five times as long; at ss_cold every driver falls back at 124 to 127 of the
+127 steps. Single
 steps from code 14 to 34 at tt (each step a two-point sweep from a fresh operating point, on the
 same netlist) show why the order can't be designed into the sweep:
 
