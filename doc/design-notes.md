@@ -344,9 +344,8 @@ shared 8-core machine. No sweep held a point by the transient fallback.
 
 Every candidate falls back at every point at tt, five times as often as the two hc_inv, and a
 sample takes four to five times as long; at ss_cold every driver falls back at 124 to 127 of the
-127 steps. Single
-steps from code 14 to 34 at tt (each step a two-point sweep from a fresh operating point, on the
-same netlist) show why the order can't be designed into the sweep:
+127 steps. Single steps from code 14 to 34 at tt (each step a two-point sweep from a fresh
+operating point, on the same netlist) show why the order can't be designed into the sweep:
 
 | Driver on the array's lines | Steps that fell back, of 20 |
 |---|---|
@@ -363,9 +362,9 @@ same netlist) show why the order can't be designed into the sweep:
 
 The steering lines drive only gates, and the kit's model has no gate current, so in DC the driver
 is decoupled from the array: the array sees, iteration by iteration, the gate voltages that the
-driver's own Newton iteration passes through, overshoots included. Behavioural lines that land on
-their rails without overshoot lose nearly every step in every order, and doubling the on line's inverter
-alone loses the steps that turn a unit on, which the order did not touch. So the two hc_inv of
+driver's own Newton iteration passes through, overshoots included. Behavioural lines that land
+on their rails without overshoot lose nearly every step in every order, and doubling the on
+line's inverter alone loses the steps that turn a unit on, which the order did not touch. So the two hc_inv of
 4/0.5 and 2/0.6 um are a fortunate case of that sequence, not an order that a driver can be built
 to: the sweep's convergence from its neighbour is the array's and the solver's, and its cure
 belongs to the sweep (signoff/pending: sweep_time). No candidate lowered the fallbacks, so the
