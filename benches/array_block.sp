@@ -38,6 +38,11 @@ vxmeter x level 0
 vrepmeter rep level 0
 vlevel level 0 {0.42 * vdd}
 
+* each operating point goes straight to gmin stepping: at ss_cold the plain Newton pass from zero
+* took about 130 s of the bench's 145 s (doc/design-notes.md, "Operating points took minutes at
+* ss_cold")
+.options noopiter
+
 .control
 set num_threads=1
 * x and rep currents at codes 0, 64 and 127
