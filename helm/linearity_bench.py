@@ -1,10 +1,12 @@
 """The linearity bench: the whole circuit swept over 128 codes in both ranges, one mismatch sample.
 
 A command bench (signoff runs it once a sample, with the sample's seed in $SIGNOFF_HEADER). It
-sweeps the transistor circuit with KLU, one sweep a range, as the model bench sweeps its chunks: a
-sweep that KLU stops, or that holds a point solved only by the transient fallback, is run again
-code by code and, where KLU fails there too, with Sparse (helm/model_bench.py). It prints the
-worst DNL, the worst endpoint INL and the zero-code output of each range.
+sweeps the transistor circuit with KLU, one sweep a range, as the model bench sweeps its chunks
+(sweep_job in helm/model_bench.py): where KLU stops a sweep, or a point is reached only by the
+transient fallback, that code alone is solved again with Sparse from a fresh operating point, the
+codes before it are kept and the sweep goes on from the next code with KLU. A code that fails both
+ends the bench. It prints the worst DNL, the worst endpoint INL and the zero-code output of each
+range.
 """
 
 import sys

@@ -224,7 +224,23 @@ def sink_deck(unit, x_level):
 DRIVERS = f".include {ROOT / 'benches/code_drivers.inc'}\nvdrive_rng drive_rng 0 dc {{%s}}"
 
 
+# A resistor across the code source whose safe-operating-area limit every point exceeds: with
+# '.options warn=1' ngspice checks it after each point it has solved and writes its voltage, the code
+# plus 1 V, into the log. The notes of a fallback therefore stand in the log before the mark of
+# their own code, which locates a point held by the transient fallback.
+MARK_OFFSET = 1.0
+MARK = re.compile(r"^Instance: rsweep_mark Model: sweep_mark \|Vr\|=(\S+) has exceeded")
+# ngspice's words when an analysis gives up, and its note of the code where it did
+STOPPED = re.compile(r"\bdc simulation\(s\) aborted")
+STOP_CODE = re.compile(r"\bvcode = (\S+?):")
+
+
+def solver(klu):
+    return "KLU" if klu else "Sparse"
+
+
 def sweep_deck(title, body, rng, first, last, klu):
+    """One DC sweep from code first to last; it writes the points it solved, all or the first few."""
     level = "supply_level" if rng == "high" else "0"
     return "\n".join([
         f"* model bench, {title}: range {rng}, codes {first} to {last}",
@@ -232,18 +248,19 @@ def sweep_deck(title, body, rng, first, last, klu):
         body,
         f".include {ROOT / 'benches/environment.inc'}",
         DRIVERS % level,
+        "* the mark of each solved point in the log (|Vr| = code + 1 V); it draws no current from the DUT",
+        f"vsweep_mark sweep_mark_ref 0 dc {-MARK_OFFSET:g}",
+        "rsweep_mark code sweep_mark_ref sweep_mark r=1e6",
+        ".model sweep_mark r bv_max=1e-9",
+        f".options warn=1 maxwarns={last - first + 2}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "save vmeter#branch",
         f"dc vcode {first} {last} 1",
-        f"if length(i(vmeter)) = {last - first + 1}",
-        "  wrdata sweep.txt i(vmeter)",
-        "else",
-        f'  echo "{title}: the sweep stopped early"',
-        "  quit 1",
-        "end",
+        "* what the sweep solved, before a stop or without one; the bench judges it against the log",
+        "wrdata sweep.txt i(vmeter)",
         "quit 0",
         ".endc",
         ".end",
@@ -266,39 +283,115 @@ def model_body(params):
     ])
 
 
-def sweep_chunk(folder, title, body, rng, first, last, klu):
+def read_sweep_run(folder, first, last):
+    """What one sweep deck solved: (currents from code first on, first code not solved, why).
+
+    The code not solved is None when every code from first to last is a DC point. Otherwise it is
+    the code where ngspice stopped (the sweep file then holds the codes before it) or, if earlier,
+    the first code that only the transient fallback reached (its notes stand in the log before the
+    mark of that code); the currents end before it. A log or sweep file that disagrees with itself
+    or with the codes asked for raises BenchError.
+    """
+    log_path, table_path = folder / "run.log", folder / "sweep.txt"
+    if not log_path.is_file():
+        raise BenchError(f"{log_path}: no such file")
+    lines = log_path.read_text(errors="replace").replace("\r", "\n").splitlines()
+    stopped = any(STOPPED.search(line) for line in lines)
+
+    if table_path.is_file():
+        try:
+            table = measure.read_table(table_path, 2)
+        except ValueError as error:
+            raise BenchError(str(error)) from None
+    elif stopped:
+        table = np.zeros((0, 2))
+    else:
+        raise BenchError(f"{table_path}: no such file, and {log_path.name} shows no stop")
+    solved = len(table)
+    expected = last - first + 1
+    if solved > expected or not np.allclose(table[:, 0], np.arange(first, first + solved), rtol=0, atol=1e-6):
+        raise BenchError(f"{table_path}: codes {first} to {last} expected in order")
+    if stopped and solved == expected:
+        raise BenchError(f"{log_path}: the sweep stopped, yet {table_path.name} holds every code")
+    if not stopped and solved != expected:
+        raise BenchError(f"{table_path}: {solved} of {expected} codes, and {log_path.name} shows no stop")
+
+    # the marks in order, and how many came before the first transient fallback
+    marks, fallback_at = [], None
+    for line in lines:
+        match = MARK.match(line.strip())
+        if match:
+            try:
+                marks.append(float(match.group(1)) - MARK_OFFSET)
+            except ValueError:
+                raise BenchError(f"{log_path}: unreadable mark {line.strip()!r}") from None
+        elif post.TRANSIENT_OP in line and fallback_at is None:
+            fallback_at = len(marks)
+    if len(marks) != solved or not np.allclose(marks, np.arange(first, first + solved), rtol=0, atol=1e-6):
+        raise BenchError(f"{log_path}: the marks of the solved codes do not match {table_path.name} "
+                         f"({len(marks)} marks, {solved} codes)")
+
+    failed, why = None, ""
+    if stopped:
+        failed, why = first + solved, "the sweep stopped"
+        for line in lines:
+            match = STOP_CODE.search(line)
+            if match and not np.isclose(float(match.group(1)), failed, rtol=0, atol=1e-6):
+                raise BenchError(f"{log_path}: ngspice stopped at vcode = {match.group(1)}, "
+                                 f"but {table_path.name} ends before code {failed}")
+    if fallback_at is not None and fallback_at < solved:
+        failed, why = first + fallback_at, "the point was reached only by the transient fallback"
+    values = table[: solved if failed is None else failed - first, 1]
+    return values, failed, why
+
+
+def sweep_part(folder, title, body, rng, first, last, klu):
+    """Run one sweep deck in folder and read what it solved (read_sweep_run)."""
     folder.mkdir(parents=True, exist_ok=True)
-    run_deck(folder, "run", sweep_deck(title, body, rng, first, last, klu))
-    table = measure.read_table(folder / "sweep.txt", 2)
-    if len(table) != last - first + 1 or not np.allclose(table[:, 0], np.arange(first, last + 1), atol=1e-6):
-        raise BenchError(f"{folder / 'sweep.txt'}: codes {first} to {last} expected")
-    return table[:, 1]
+    deck = folder / "run.sp"
+    deck.write_text(sweep_deck(title, body, rng, first, last, klu))
+    (folder / "sweep.txt").unlink(missing_ok=True)
+    with open(folder / "run.log", "w") as out:
+        # stdout line-buffered, so that the marks (stdout) and the notes (stderr) keep their order
+        code = subprocess.call(["stdbuf", "-oL", "ngspice", "-b", str(deck)], cwd=folder,
+                               stdout=out, stderr=subprocess.STDOUT)
+    if code != 0:
+        raise BenchError(f"{deck}: ngspice exited {code}; see {folder / 'run.log'}")
+    return read_sweep_run(folder, first, last)
 
 
 def sweep_job(folder, title, body, rng, first, last, klu, log):
-    """One chunk of codes; where KLU stops a sweep, each code of the chunk again on its own.
+    """Output current at codes first to last: one sweep, and each failing code alone.
 
-    KLU can stop where a gmin-stepping fallback meets a singular matrix, and a point can be
-    solved only by ngspice's last fallback, a transient from zero (doc/design-notes.md). The
-    chunk is then run again one code at a time, each from a fresh operating point, with KLU and,
-    where that fails too, with Sparse. Each retry is logged; a code that fails both ends the
-    bench.
+    KLU can stop a sweep where a fallback meets a singular matrix, and a point can be reached
+    only by ngspice's last fallback, a transient from zero, which need not end at a DC solution
+    (doc/design-notes.md). Either is located to its code. The points before it are kept, that
+    code alone is solved again from a fresh operating point with the other solver, and the sweep
+    goes on from the next code with the first. Every retry is logged; a code that fails both
+    solvers ends the bench. Each pass adds at least one code, so there are at most
+    last - first + 1 of them.
     """
-    try:
-        return sweep_chunk(folder, title, body, rng, first, last, klu)
-    except BenchError as error:
-        if not klu:
-            raise
-        log(f"{title}, range {rng}, codes {first} to {last}: {error}; each code again on its own")
-    found = []
-    for code in range(first, last + 1):
-        single = folder / f"code_{code:03d}"
-        try:
-            found.append(sweep_chunk(single, title, body, rng, code, code, True)[0])
-        except BenchError as error:
-            log(f"{title}, range {rng}, code {code}: {error}; again with Sparse")
-            found.append(sweep_chunk(single / "sparse", title, body, rng, code, code, False)[0])
-    return np.array(found)
+    found = {}
+    start = first
+    while start <= last:
+        part = folder if start == first else folder / f"from_{start:03d}"
+        values, failed, why = sweep_part(part, title, body, rng, start, last, klu)
+        found.update(zip(range(start, start + len(values)), values))
+        if failed is None:
+            break
+        log(f"{title}, range {rng}, codes {start} to {last} with {solver(klu)}: {why} at code {failed} "
+            f"({len(values)} codes kept, {part / 'run.log'}); code {failed} again alone from a fresh "
+            f"operating point with {solver(not klu)}")
+        alone = folder / f"code_{failed:03d}_{solver(not klu).lower()}"
+        value, again, why_again = sweep_part(alone, title, body, rng, failed, failed, not klu)
+        if again is not None:
+            raise BenchError(f"{title}, range {rng}, code {failed}: {solver(klu)}: {why}; "
+                             f"{solver(not klu)}: {why_again} ({alone / 'run.log'})")
+        found[failed] = value[0]
+        log(f"{title}, range {rng}, code {failed} solved with {solver(not klu)} ({alone / 'run.log'})"
+            + (f"; the sweep goes on from code {failed + 1} with {solver(klu)}" if failed < last else ""))
+        start = failed + 1
+    return np.array([found[code] for code in range(first, last + 1)])
 
 
 def sweeps(folder, title, body, klu, jobs, log):

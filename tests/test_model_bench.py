@@ -120,34 +120,6 @@ def test_bench_outside_signoff_fails():
     assert "model_err_lsb" not in done.stdout
 
 
-def test_chunk_that_klu_stops_is_run_code_by_code(tmp_path, monkeypatch):
-    calls = []
-
-    def chunk(folder, title, body, rng, first, last, klu):
-        calls.append((first, last, klu))
-        if first != last:
-            raise model_bench.BenchError("the sweep stopped early")
-        if first == 5 and klu:
-            raise model_bench.BenchError("no operating point")
-        return np.array([1e-6 * first])
-
-    monkeypatch.setattr(model_bench, "sweep_chunk", chunk)
-    said = []
-    found = model_bench.sweep_job(tmp_path, "transistor sweep", "", "low", 4, 6, True, said.append)
-    assert list(found) == pytest.approx([4e-6, 5e-6, 6e-6])
-    assert calls == [(4, 6, True), (4, 4, True), (5, 5, True), (5, 5, False), (6, 6, True)]
-    assert len(said) == 2 and "again with Sparse" in said[1]
-
-
-def test_code_that_fails_both_solvers_ends_the_bench(tmp_path, monkeypatch):
-    def chunk(folder, title, body, rng, first, last, klu):
-        raise model_bench.BenchError("no operating point")
-
-    monkeypatch.setattr(model_bench, "sweep_chunk", chunk)
-    with pytest.raises(model_bench.BenchError):
-        model_bench.sweep_job(tmp_path, "transistor sweep", "", "low", 4, 6, True, lambda text: None)
-
-
 def test_point_solved_only_by_the_transient_fallback_is_refused(tmp_path):
     # a deck whose log carries ngspice's note of the transient operating point, as a fallback prints it
     deck = ("* fallback\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"Note: Transient op started\"\n"

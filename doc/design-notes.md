@@ -294,3 +294,96 @@ only the transient fallback reached, so the post script refused them and the mis
 range with KLU as the model bench does, and where a sweep stops or holds such a point, runs that
 range again code by code from fresh operating points, with Sparse for a code that KLU cannot
 solve. Every retry is written in the sample's command.log.
+
+## A retry ran the whole range again, one code at a time
+
+In the clean-clone CI run of 0f6614c, mismatch samples 23 and 28 of the linearity bench each held
+one point of the low range that KLU reached only through the transient fallback. The bench then
+ran all 128 codes of that range again, each from a fresh operating point, which took about 20
+minutes a sample. Sample 23 alone, rebuilt as signoff runs it (its header with `.option seed=23`
+and the extracted cells written by `signoff sim signoff/helm_current.toml linearity --corner tt
+--samples 2`, then `python3 -m helm.linearity_bench` at tt), did the same: the low range's sweep
+took 2.3 minutes, its 128 codes one at a time 15.5 minutes (code 40 needed Sparse), the high
+range 2.2 minutes, 1229 s in all.
+
+The sweep (sweep_job in helm/model_bench.py) now solves only the failing code again. Each point
+that ngspice solves writes a mark into the log: a resistor across the code source whose
+safe-operating-area limit every point exceeds, so that with `.options warn=1` ngspice prints its
+voltage, the code plus 1 V, after the point. The notes of a fallback stand before the mark of
+their own code, so a point that only the transient fallback reached is located to its code; a
+stop is located by the points the deck writes before it quits, checked against ngspice's
+`vcode = N` note. The points before the failing code are kept, that code is solved alone from a
+fresh operating point with Sparse, and the sweep goes on from the next code with KLU. A code that
+fails both solvers ends the bench; a log whose marks do not match the sweep file, or a short file
+with no stop in the log, fails too (tests/test_sweep_retry.py, with a stand-in for ngspice and
+with ngspice on a behavioural stand-in of the DAC).
+
+Sample 23 again, the same way: 477 s. The two extra elements of the deck changed which points
+fall back: the low range swept clean, and in the high range codes 80 and 110 were reached only by
+the transient fallback; each was solved alone with Sparse (27 and 33 s) and the sweep went on
+from 81 and from 111 (53 and 11 s). The curves of the two runs agree within 2.2e-7 LSB at every
+code of both ranges, and the figures within 1e-7 LSB. `signoff sim signoff/helm_current.toml
+linearity --corner tt --samples 2` gives samples 1 and 2 as before.
+
+## Why every point at ss_cold falls back
+
+The model bench's transistor sweep falls back to gmin stepping at 125 of the 128 points of one
+range at ss_cold: sweep_job of helm/model_bench.py on the low range in four chunks of 32 codes, two
+at a time, took 268 s, with the corner's header as signoff writes it (`signoff sim
+signoff/helm_current.toml transfer --corner ss_cold`) and the extracted leaves of `signoff sim
+signoff/helm_current.toml linearity`; the chunks' first points are operating points anyway.
+Short sweeps of a few codes (the same deck, ngspice alone, the header's corner changed where the
+table says so), each point counted, place it:
+
+| Sweep (KLU, whole circuit, extracted leaves) | Fallbacks |
+|---|---|
+| ss, 3.0 V, -40 C, codes 16 to 22, 60 to 66 and 100 to 106 | every step |
+| ss, 3.0 V, 27 C, codes 16 to 20 | 3 of 4 steps |
+| ss, 3.0 V, 85 C (ss_hot), codes 16 to 22 | every step |
+| ss_hot, codes 100 to 106 | none |
+| ss, 3.6 V, -40 C, codes 16 to 22 | every step |
+| tt devices, 3.0 V, -40 C, codes 16 to 20 | none |
+| tt, codes 16 to 22 | 2 of 6 steps (19 to 20, 21 to 22) |
+| ss_cold, code 17 held, x driven by 0 to 4 uA from a bench source | none |
+| ss_cold, code 17 solved again five times | none |
+
+So it is the slow process, worst where it is cold, and the step of a code, not the circuit's
+state: the same point solves again from its own solution at once. A probe compiled with OpenVAF
+(a zero-current Verilog-A device that prints its node's voltage at every load) on each of the 460
+nodes of the whole circuit showed the Newton iterates of the step from code 17 to 18 at ss_cold,
+after the first point had converged:
+
+- iterate 2: b0 and b1 flip, so both inverters of each bit are evaluated with their input
+  flipped and their output where it was. Without $limit in the kit's PSP103 the next solve puts
+  the lines far outside the rails: b1_on at -47 V, b0_on at +27 V;
+- iterates 3 to 6: the lines ring back; at iterate 6 b1_off has reached 3.0 V (dump switch M4 of
+  the two b1 units off) while b1_on swings through +0.97 V, so M3 (source at 1.40 V) is off too;
+- iterate 7: hc_cell's cascode_drain of both b1 units, the common source of the steering pair, is
+  held by nothing but the two off switches' leakage and the cascode's output conductance. The
+  solve sends it to 1.06e5 V, and the units' unit_drain, x, dp and dn follow to hundreds of volts.
+  Newton does not come back within itl2 (nor within 1000 iterations), and ngspice starts gmin
+  stepping from zero (about 540 iterations, 4 s a point at ss_cold).
+
+At tt the failing steps go the same way (at 21 to 22 the b0 unit's cascode_drain reaches 19 V and
+its unit_drain 263 V), but on most steps the iterates come back: with the lower threshold of tt
+the off pair leaks enough to hold the node near its range. The node is not held by leakage in any
+static state: at every code one switch of each pair is on. The both-off state exists only in the
+Newton iterates that follow a bit flip, whatever the bit drivers are, since any CMOS driver whose
+input flips rail to rail is thrown out of the rails by an unlimited Newton step; a make-before-break
+driver orders the lines in time, which a DC iterate does not see.
+
+What was tried on the step at ss_cold, none of which removed a fallback: itl2 = 200 and 1000;
+reltol = 1e-3, abstol = 1e-10, vntol = 1e-4; gshunt = 1e-12 and 1e-10 (which moves the
+output by 2 and 190 nA, since it loads every internal node of every device); gmin = 1e-9 (the
+kit's PSP103 ignores it: the output moved by less than 1 pA); gminsteps = 0 (source stepping failed at
+every point and ngspice fell to the transient fallback); the bit pins driven through a pair of
+diodes, whose junction limiting was meant to slow the pins; ideal inverters (a tanh source behind
+1 kohm) in place of hc_inv; and a keeper in a copy of the hc_cell schematic (two NMOS in series
+from cascode_drain to dump, gated by the on and off lines, so that cascode_drain is held when
+both switches are off). With the keeper the first operating point at ss_cold did not converge
+with KLU, and at tt the steps 16 to 20 fell back as often as without it (2 of 4), since there the
+runaway went through the cascode rather than a both-off pair. `itl2 = 12` with `itl1 = 300` made
+the seven ss_cold points 28 % cheaper (2709 against 4460 iterations) by giving up the hopeless
+step sooner, but it is a trade on the dynamic gmin stepping that itl2 also bounds, and was not
+taken. The sweep's cost at ss_cold is therefore the cost of a fresh operating point at each code
+until the DC sweep can limit its Newton steps; it stands in signoff/pending as sweep_time.

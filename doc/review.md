@@ -78,7 +78,9 @@ The whole run took 2973 s (49.5 minutes) and 281 CPU-minutes (the user time of `
 rows 396 s, helm_current's spec check 2098 s and its two faults 424 s; both configurations ended
 as they should (core SIGNOFF OPEN on its two pending rows, helm_current SIGNOFF PASS). Two samples of the linearity bench (23 and 28) held a point that KLU
 reached only through the transient fallback; the bench ran their low range again code by code, which
-took about 20 minutes each and set the bench's wall time. The run does not meet the plan's 30
+took about 20 minutes each and set the bench's wall time. The bench now solves only such a code again, alone with Sparse, and goes
+on from the next code with KLU: sample 23 alone took 1229 s before and 477 s after (doc/design-notes.md,
+"A retry ran the whole range again, one code at a time"); CI has not been run again since. The run does not meet the plan's 30
 minutes or 180 CPU-minutes: the linearity bench alone summed 173 CPU-minutes, because the
 128-code sweep falls back to gmin stepping at a fifth of its points (signoff/pending: sweep_time),
 and the extracted array is larger than the schematic (1,048 devices with the dummy ring, and
