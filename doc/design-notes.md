@@ -378,7 +378,9 @@ output by 2 and 190 nA, since it loads every internal node of every device); gmi
 kit's PSP103 ignores it: the output moved by less than 1 pA); gminsteps = 0 (source stepping failed at
 every point and ngspice fell to the transient fallback); the bit pins driven through a pair of
 diodes, whose junction limiting was meant to slow the pins; ideal inverters (a tanh source behind
-1 kohm) in place of hc_inv; and a keeper in a copy of the hc_cell schematic (two NMOS in series
+1 kohm) in place of hc_inv; taking the code step at a lower supply within one sweep (the supply
+lowered to 2.0 V or 1.5 V in steps of 0.2 V, the code stepped there, the supply raised again: 3 of
+11 and 2 of 17 steps still fell back); and a keeper in a copy of the hc_cell schematic (two NMOS in series
 from cascode_drain to dump, gated by the on and off lines, so that cascode_drain is held when
 both switches are off). With the keeper the first operating point at ss_cold did not converge
 with KLU, and at tt the steps 16 to 20 fell back as often as without it (2 of 4), since there the
