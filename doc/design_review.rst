@@ -161,3 +161,40 @@ The run or test that shows each one closed is kept in ``doc/review.md``.
      - medium
      - the load left hc_cell with its drawing; the generator writes no wire loads.
      - LVS of hc_cell and hc_array in ``signoff/core.toml``
+   * - R7-1
+     - The kicks that the coupling row measures on the 0 -> 127 step do not come from breaking
+       before making: that step turns units on, both lines of each pair are low together for
+       4 to 7 ns, and the pair's common-mode dip couples through 0.7 to 2.4 fF a line into rep.
+     - medium
+     - the rep and vbp rows are met in the layout (rep's stubs shielded, each pair's coupling onto
+       vbp balanced); the coupling bench steps 127 -> 0 as well and prints each pair's crossing.
+     - ``array_coupling`` in both directions at four corners, with a copy run without the lines'
+       capacitance to rep (``doc/design-notes.md``); rep stays open in ``signoff/pending``
+   * - R7-2
+     - The 2-core CI budget was spent twice: the modes and the macro add 30 to 35 minutes on top
+       of a drivers step at 90 to 100 minutes.
+     - high
+     - the drivers step lands within 65 minutes on 2 cores; the modes get 20 minutes and the
+       macro 12.
+     - the timed 2-core clean-clone run in ``doc/review.md``
+   * - R7-3
+     - A driver fast enough for 5 ns may make the sweep fall back more, not less.
+     - high
+     - each candidate judged at the size that meets 5 ns at ss_hot, by its fallbacks a range at
+       tt and ss_cold and its time a sample, before it is drawn.
+     - the candidates' table in ``doc/design-notes.md``: every candidate fell back at every
+       point, so the array keeps its first drivers (``signoff/pending``)
+   * - R7-4
+     - The macro's 0.08 mm2 assumed 42,000 um2 of leaves where 56,700 um2 are drawn.
+     - medium
+     - the macro's budget restated at 0.09 mm2 from a floorplan of the drawn boxes.
+     - the macro's area goal (not built yet)
+   * - R7-5
+     - A static gate's stack node held by leakage alone stops the operating point (a NOR with
+       both series PMOS off).
+     - high
+     - a tie device on every stack node, or a transmission-gate selection.
+     - hc_driver's two NOR stacks each have a tie NMOS; with it in the extracted array, the
+       whole circuit's sweeps at tt and ss_cold (both states of every driver) reached every point
+       by gmin stepping alone, with no source stepping or transient fallback
+       (``doc/design-notes.md``)

@@ -41,7 +41,8 @@ LSB = {"low": 1e-6, "high": 5e-6}
 RANGES = ("low", "high")
 # the transistor sweep in chunks, each from a fresh operating point, run side by side
 CHUNK = 32
-JOBS = int(os.environ.get("HELM_MODEL_JOBS", "4"))
+# no more chunks at once than the cores this process may use (signoff runs corners side by side)
+JOBS = int(os.environ.get("HELM_MODEL_JOBS", str(min(4, len(os.sched_getaffinity(0))))))
 # output step for the output conductance
 DV_OUT = 0.1
 
@@ -253,6 +254,11 @@ def sweep_deck(title, body, rng, first, last, klu):
         "rsweep_mark code sweep_mark_ref sweep_mark r=1e6",
         ".model sweep_mark r bv_max=1e-9",
         f".options warn=1 maxwarns={last - first + 2}",
+        "* A point that has not converged from its neighbour in 12 iterations goes to gmin stepping",
+        "* (itl2, 50 by default), and operating points may take 300 (itl1, 100). On the low-range sweep",
+        "* this took 13 to 53 % of the Newton iterations off over the four corners, with the same curve",
+        "* within 2e-6 LSB (doc/design-notes.md, \"Iteration limits of the sweep\").",
+        ".options itl1=300 itl2=12",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

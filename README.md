@@ -97,6 +97,14 @@ drivers' edge, which larger drivers meet but which make the 128-code sweep fall 
 point, and the kick on vbp on the 127 -> 0 step, on which each bit's drivers break before they make
 (doc/design-notes.md).
 
+A bit driver that makes before it breaks on both edges, hc_driver, is designed (xschem/hc_driver.sch)
+and meets its bench on the schematic: a slower edge of 2.0 to 3.4 ns into the drawn b6 line, the
+make 0.14 to 0.72 ns ahead of the break, its lines crossing below the level at which a switch
+conducts (`signoff sim signoff/core.toml driver_block`). In a copy of the extracted array it brings
+vbp's kick on the 127 -> 0 step from 3.38 to 0.88 mV at ss_hot. It is not in the array: with it
+every point of the 128-code sweep falls back to gmin stepping and a linearity sample takes four
+times as long, more than CI's time allows on 2 cores (signoff/pending: driver_in_array).
+
 The Verilog-A model (model/helm_current.va, compiled with OpenVAF) is
 
     I_out = gain(range, half) x (code - 64) x I_unit x I_ref / 10 uA + I_zero(range)

@@ -15,7 +15,8 @@ supply of 3.0 to 3.6 V at -40 to 85 C.
 - 1 uA or 5 uA LSB, range ratio 5.000 +- 0.001 over the corners
 - DNL 0.11 LSB and endpoint INL 0.11 LSB at worst over 30 mismatch samples (0.21 and 0.14 LSB
   over 299)
-- settles to 0.5 LSB within 288 ns (0 -> 127) and 454 ns (127 -> 0), high range
+- settles to 0.5 LSB within 303 ns (0 -> 127) and 448 ns (127 -> 0) at the worst corner, high range
+  (run spec; Electrical characteristics below)
 - 1.69 mW at 3.3 V, 27 C
 - a Verilog-A model (model/helm_current.va) within 0.01 LSB of the transistors at every corner
 

@@ -450,8 +450,38 @@ belongs to the sweep (signoff/pending: sweep_time). No candidate lowered the fal
 chosen driver is the one that best meets the edge and the make-before-break order: b, the only
 one with the make first at all four corners, with the most margin on the edge and the smallest
 area (68 um of gate width against 96 um for a). Its cost is the sweep: the linearity sample at tt
-takes about 790 s of analysis against 184 s. The drawn array still holds the two hc_inv until its
-driver row is redrawn, so the coupling row (array_rep_kick) has not run with hc_driver.
+takes about 790 s of analysis against 184 s.
+
+That cost decides where hc_driver goes. The 30 linearity samples of CI would take about 6.5
+CPU-hours with it, more than three hours on a 2-core machine, where CI has two. So the drawn array
+keeps the two hc_inv a bit, and hc_driver stays a leaf of its own, with its schematic, its bench
+and its rows (driver_edge, driver_mbb, run on the schematic), until the sweep can take it
+(signoff/pending: sweep_time, driver_in_array). It is not drawn: a drawn cell that no level
+above places would be judged for nothing.
+
+What it would do to the kicks was measured in a copy run: the coupling bench
+(benches/array_coupling.sp with helm/post_coupling.py, as in the product) on the extracted hc_array
+with its 28 driver devices removed and seven hc_driver, flattened from the schematic, put on the
+same nets, against the extraction as it is. The copy's array netlist matched the generator's with
+hc_driver in netgen, and ran through a copy of signoff/core.toml whose hc_array entry named it as
+`extracted` (`signoff sim COPY.toml array_coupling --corner C`). The driver's own devices carry no
+drain areas or wiring there.
+
+| Figure, up / down step | tt, hc_inv | tt, hc_driver | ss_hot, hc_inv | ss_hot, hc_driver | ss_cold, hc_inv | ss_cold, hc_driver | ff_hot, hc_inv | ff_hot, hc_driver |
+|---|---|---|---|---|---|---|---|---|
+| vbp kick (mV) | 0.954 / 0.951 | 1.024 / 0.959 | 0.883 / 3.377 | 0.928 / 0.878 | 0.943 / 1.261 | 0.971 / 0.896 | 0.970 / 0.900 | 1.082 / 1.017 |
+| vbpc kick (mV) | 12.4 / 68.3 | 15.0 / 11.9 | 10.5 / 127.6 | 12.2 / 10.8 | 11.5 / 86.6 | 13.5 / 8.7 | 13.4 / 52.9 | 16.7 / 14.9 |
+| rep kick (mV) | 3.04 / 2.53 | 2.90 / 2.76 | 2.85 / 2.32 | 2.71 / 2.60 | 3.01 / 2.22 | 2.79 / 2.64 | 3.08 / 2.79 | 3.01 / 2.88 |
+| code current 500 ns after the step (LSB) | 0.021 / 0.020 | 0.020 / 0.018 | 0.021 / 0.022 | 0.020 / 0.016 | 0.020 / 0.020 | 0.019 / 0.018 | 0.022 / 0.020 | 0.021 / 0.018 |
+| b6 lines' crossing (V) | 0.53 / 2.48 | 1.27 / 0.84 | 0.48 / 2.27 | 1.13 / 0.75 | 0.37 / 2.18 | 0.87 / 0.58 | 0.67 / 2.77 | 1.61 / 1.06 |
+| b0 lines' crossing (V) | 0.36 / 2.65 | 0.89 / 1.56 | 0.32 / 2.42 | 0.79 / 1.36 | 0.24 / 2.34 | 0.57 / 1.00 | 0.48 / 2.95 | 1.20 / 1.99 |
+
+With hc_driver the 127 -> 0 step no longer cuts the units off: the lines cross low on both edges,
+vbpc's kick on that step falls from 53 to 128 mV to 9 to 15 mV, and vbp's from 3.38 mV (ss_hot) to
+under 1 mV. On the 0 -> 127 step vbp moves a little more than with hc_inv (1.02 and 1.08 mV at tt
+and ff_hot, over the row's 1 mV), and rep stays at 2.6 to 3.0 mV in both directions, as R7-1
+foresaw: rep's kick is its coupling to the lines, which the layout must shield. The copy runs took
+34 to 47 s of CPU a corner against 22 to 36 s with hc_inv.
 
 ## A retry ran the whole range again, one code at a time
 
@@ -547,3 +577,24 @@ the seven ss_cold points 28 % cheaper (2709 against 4460 iterations) by giving u
 step sooner, but it is a trade on the dynamic gmin stepping that itl2 also bounds, and was not
 taken. The sweep's cost at ss_cold is therefore the cost of a fresh operating point at each code
 until the DC sweep can limit its Newton steps; it stands in signoff/pending as sweep_time.
+
+## Iteration limits of the sweep
+
+ngspice gives a sweep point itl2 = 50 Newton iterations from its neighbour before it falls back to
+a fresh operating point, and the operating point itl1 = 100. A point that a bit flip throws out of
+the rails (above) seldom comes back within 50, so those iterations are lost at every fallback, and
+at ss_cold nearly every point falls back. With `.options itl1=300 itl2=12` the same low-range
+sweep (`dc vcode 0 127 1` with KLU on the whole circuit, every leaf extracted, the deck of "The bit
+drivers broke before they made" with the drawn hc_inv pairs, run with ngspice at each corner's
+models, temperature and supply) gave:
+
+| Corner | Gmin points, default | Iterations, default | Gmin points, itl1=300 itl2=12 | Iterations | Largest difference of the curves |
+|---|---|---|---|---|---|
+| tt | 25 | 16,056 | 25 | 13,903 | 1.5e-6 LSB |
+| ss_hot | 58 | 33,286 | 57 | 25,468 | 1.5e-6 LSB |
+| ss_cold | 128 | 81,783 | 126 | 38,053 | 1.2e-6 LSB |
+| ff_hot | 30 | 21,402 | 32 | 16,730 | 2.2e-6 LSB |
+
+No point of either setting needed source stepping or the transient fallback. The sweeps of the
+model and linearity benches (helm/model_bench.py) use these limits. The cost of a curve still
+rests on its gmin points (signoff/pending: sweep_time); the limits take 13 to 53 % off it.
