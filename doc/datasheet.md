@@ -254,9 +254,13 @@ core: hc_array 21586 um2, hc_sink 13669 um2, hc_omirror_n 8722 um2, hc_bias 6073
 
 ## Open items
 
-- The 128-code sweep falls back to gmin stepping at a fifth or more of its points, against the
-  design's aim of 20 s a range (signoff/pending: sweep_time; four groups of attempts in
-  doc/design-notes.md).
+- The 128-code sweep falls back to gmin stepping at a fifth or more of its points at tt and at
+  nearly every point at ss_cold, against the design's aim of 20 s a range (signoff/pending:
+  sweep_time; the cause and the attempts in doc/design-notes.md). This is a cost of simulation,
+  not a property of the circuit: every code's operating point is found, from a fresh start.
+- A bit driver that makes before it breaks on both edges (hc_driver) is designed and meets its
+  bench on the schematic, but the array keeps its inverter pairs, since with it every point of the
+  sweep falls back (signoff/pending: driver_in_array).
 - At three crossings the smallest Vds - Vdsat is below the design's 0.1 V budget
   (signoff/pending: headroom_crossings). The crossings were not rerun on the drawn leaves.
 - On a 0 -> 127 step the replica bus rep moves 2.85 to 3.08 mV for a few nanoseconds, against the

@@ -578,15 +578,14 @@ step sooner, but it is a trade on the dynamic gmin stepping that itl2 also bound
 taken. The sweep's cost at ss_cold is therefore the cost of a fresh operating point at each code
 until the DC sweep can limit its Newton steps; it stands in signoff/pending as sweep_time.
 
-## Iteration limits of the sweep
+## Iteration limits of the sweep crawled at ss_hot
 
 ngspice gives a sweep point itl2 = 50 Newton iterations from its neighbour before it falls back to
-a fresh operating point, and the operating point itl1 = 100. A point that a bit flip throws out of
-the rails (above) seldom comes back within 50, so those iterations are lost at every fallback, and
-at ss_cold nearly every point falls back. With `.options itl1=300 itl2=12` the same low-range
-sweep (`dc vcode 0 127 1` with KLU on the whole circuit, every leaf extracted, the deck of "The bit
-drivers broke before they made" with the drawn hc_inv pairs, run with ngspice at each corner's
-models, temperature and supply) gave:
+gmin stepping, and an operating point itl1 = 100. A point that a bit flip throws out of the rails
+(above) seldom comes back within 50, so those iterations are lost at every fallback. With
+`.options itl1=300 itl2=12` the low-range sweep (`dc vcode 0 127 1` with KLU on the whole circuit,
+every leaf extracted, the deck of "The bit drivers broke before they made" with the drawn hc_inv
+pairs, run with ngspice at each corner's models, temperature and supply) gave:
 
 | Corner | Gmin points, default | Iterations, default | Gmin points, itl1=300 itl2=12 | Iterations | Largest difference of the curves |
 |---|---|---|---|---|---|
@@ -595,6 +594,13 @@ models, temperature and supply) gave:
 | ss_cold | 128 | 81,783 | 126 | 38,053 | 1.2e-6 LSB |
 | ff_hot | 30 | 21,402 | 32 | 16,730 | 2.2e-6 LSB |
 
-No point of either setting needed source stepping or the transient fallback. The sweeps of the
-model and linearity benches (helm/model_bench.py) use these limits. The cost of a curve still
-rests on its gmin points (signoff/pending: sweep_time); the limits take 13 to 53 % off it.
+The model bench at ss_cold then took 581 s of CPU against 1213 s (`signoff sim
+signoff/helm_current.toml model --corner ss_cold`, the same figure within 4e-7 LSB). But in the
+2-core CI run of that commit the model bench's sweep of codes 0 to 31 at ss_hot stopped moving at
+code 20: its gmin stepping ran for more than 15 minutes without finishing, and a copy of the deck
+did the same, while the deck with the default limits went past it. itl2 also sets how dynamic gmin
+stepping adapts its step (it grows the step only after a solve of at most itl2 / 4 iterations and
+shrinks it after one of more than 3 itl2 / 4), so with itl2 = 12 a hard point can creep through
+gmin in ever smaller steps. The limits were taken out again, and the CI run was restarted with
+ngspice's defaults. A shorter itl2 alone, or a cap on a sweep's Newton iterations, is left for the
+sweep's own work (signoff/pending: sweep_time).
