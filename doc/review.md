@@ -87,9 +87,51 @@ as they should (core SIGNOFF OPEN on its two pending rows, helm_current SIGNOFF 
 reached only through the transient fallback; the bench ran their low range again code by code, which
 took about 20 minutes each and set the bench's wall time. The bench now solves only such a code again, alone with Sparse, and goes
 on from the next code with KLU: sample 23 alone took 1229 s before and 477 s after (doc/design-notes.md,
-"A retry ran the whole range again, one code at a time"); CI has not been run again since. The run does not meet the plan's 30
+"A retry ran the whole range again, one code at a time"); the 2-core run below is the first CI run since. The run does not meet the plan's 30
 minutes or 180 CPU-minutes: the linearity bench alone summed 173 CPU-minutes, because the
 128-code sweep falls back to gmin stepping at a fifth of its points (signoff/pending: sweep_time),
 and the extracted array is larger than the schematic (1,048 devices with the dummy ring, and
 6,600 coupling capacitors). On a 2-core machine 281 CPU-minutes would take about 140 minutes, over
 CI's 120-minute limit: the CI time stands in signoff/pending.
+
+## CI time on 2 cores
+
+`.ci/run` on a clean clone of commit 5f7cc66, with the steering folder beside it, an empty HOME
+and CI=true, held to two cores as the documented machine runs it (`taskset -c 0,1 bash .ci/run`,
+under `/usr/bin/time -v`). Bench times come from the run folders' file times: wall is the first
+start to the last end, and the sum adds each run's own span, which is its CPU time for a deck (one
+ngspice thread) and about half of it for the model bench (two sweeps at once inside it).
+
+| Configuration | Bench | Runs | Wall (s) | Sum of runs (s) |
+|---|---|---|---|---|
+| core | array_coupling (both steps) | 4 | 47 | 91 |
+| core | array_block | 4 | 30 | 56 |
+| core | amp_block | 4 | 14 | 27 |
+| core | driver_block (schematic) | 4 | 11 | 21 |
+| core | the other six block benches and placement | 24 | under 3 each | about 14 |
+| helm_current | transfer | 4 | 77 | 147 |
+| helm_current | linearity (30 samples, tt) | 30 | 4966 | 9747 |
+| helm_current | settle | 4 | 223 | 245 |
+
+The build, pytest (254 tests, 50 s), the own rule check and core.toml together took about 3
+minutes: DRC, LVS and extraction of eight cells about 1 minute, core's rows 108 s, and core ended
+SIGNOFF OPEN on its pending rows as before. helm_current.toml's transfer bench took 77 s and the
+30 linearity samples 4966 s of wall time, 9747 s summed (325 s a sample, two at a time). Four samples held a point that KLU
+reached only by the transient fallback (sample 11 at code 46 of the low range, 15 at code 44 of
+the high, 16 at codes 10 and 30, 17 at code 116); each such code was solved alone with Sparse and
+the sweep went on from the next code, where the run of 0f6614c had swept the whole range again.
+
+The settle bench took 223 s. The model bench, the power and amp_ri benches and the two faults were still running when
+this page was written (08:00 UTC, the session's end), so the run's total is a projection from their
+times in the runs before: the model bench about 1,100 s of wall time on two cores (its tt and ss_cold
+runs alone took 236 s and 1,213 s of CPU, `signoff sim signoff/helm_current.toml model --corner C`), power and
+amp_ri about 40 s, and the faults about 1,370 s as in the 2-core run of 47920cf (crossed_steering_lines reruns transfer,
+replica_one_short the model bench at every corner). That gives about 130 minutes on two cores,
+against the plan's 65 and CI's limit of 120: this CI would not land on a 2-core machine. The
+linearity bench is 60 % of it, and its cost is the sweep's gmin fallbacks, 28 to 34 a range in
+every sample (signoff/pending: sweep_time, ci_time). The first 2-core run of this work, with the
+sweep's iteration limits at itl1 = 300 and itl2 = 12, took about 100 s a sample and would have
+come to about 95 minutes, but it crawled at one point of the model bench at ss_hot and was stopped
+(doc/design-notes.md, "Iteration limits of the sweep crawled at ss_hot"). It was not run on 8 cores; the
+last 8-core run (0f6614c) took 49.5 minutes.
+
