@@ -111,7 +111,9 @@ ngspice thread) and about half of it for the model bench (two sweeps at once ins
 | core | the other six block benches and placement | 24 | under 3 each | about 14 |
 | helm_current | transfer | 4 | 77 | 147 |
 | helm_current | linearity (30 samples, tt) | 30 | 4966 | 9747 |
-| helm_current | settle | 4 | 223 | 245 |
+| helm_current | settle | 4 | 307 | 409 |
+| helm_current | power | 1 | 25 | 25 |
+| helm_current | amp_ri | 1 | 12 | 12 |
 
 The build, pytest (254 tests, 50 s), the own rule check and core.toml together took about 3
 minutes: DRC, LVS and extraction of eight cells about 1 minute, core's rows 108 s, and core ended
@@ -121,14 +123,13 @@ reached only by the transient fallback (sample 11 at code 46 of the low range, 1
 the high, 16 at codes 10 and 30, 17 at code 116); each such code was solved alone with Sparse and
 the sweep went on from the next code, where the run of 0f6614c had swept the whole range again.
 
-The settle bench took 223 s. The model bench, the power and amp_ri benches and the two faults were still running when
+Settle, power and amp_ri took 307, 25 and 12 s and gave the figures of the run before (settle 239 to 303 ns, 1.69 mW, 1706 ohm). The model bench and the two faults were still running when
 this page was written (08:00 UTC, the session's end), so the run's total is a projection from their
 times in the runs before: the model bench about 1,100 s of wall time on two cores (its tt and ss_cold
-runs alone took 236 s and 1,213 s of CPU, `signoff sim signoff/helm_current.toml model --corner C`), power and
-amp_ri about 40 s, and the faults about 1,370 s as in the 2-core run of 47920cf (crossed_steering_lines reruns transfer,
+runs alone took 236 s and 1,213 s of CPU, `signoff sim signoff/helm_current.toml model --corner C`) and the faults about 1,370 s as in the 2-core run of 47920cf (crossed_steering_lines reruns transfer,
 replica_one_short the model bench at every corner). That gives about 130 minutes on two cores,
 against the plan's 65 and CI's limit of 120: this CI would not land on a 2-core machine. The
-linearity bench is 60 % of it, and its cost is the sweep's gmin fallbacks, 28 to 34 a range in
+linearity bench is 60 % of it, and its cost is the sweep's gmin stepping, at 28 to 34 points a range (the first included) in
 every sample (signoff/pending: sweep_time, ci_time). The first 2-core run of this work, with the
 sweep's iteration limits at itl1 = 300 and itl2 = 12, took about 100 s a sample and would have
 come to about 95 minutes, but it crawled at one point of the model bench at ss_hot and was stopped
