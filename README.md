@@ -54,10 +54,10 @@ The runs are:
 - coupling: `signoff sim signoff/core.toml array_coupling --corner C` at the four corners, since the
   bench steps both ways (doc/design-notes.md, "The coupling bench in both directions").
 - signoff, 2 cores: `.ci/run` held to two cores on a clean clone of 5f7cc66 (doc/review.md, "CI time
-  on 2 cores"). Its core.toml rows, transfer rows and 30 linearity samples gave the figures below
+  on 2 cores"). Its core.toml rows and every bench of helm_current.toml's spec check gave the figures below
   again within 0.01 LSB (worst DNL 0.115 LSB, worst INL 0.108 LSB, zero-code -0.46 to +0.41 and
-  -0.41 to +0.39 LSB; the same transfer figures); its other benches had
-  not finished when this page was written, and the circuit they simulate did not change.
+  -0.41 to +0.39 LSB; transfer, settle, power, amp_ri and the model's agreement as before); its two
+  faults had not finished when this page was written.
 
 | Figure | Value | Source | Run | Limit |
 |---|---|---|---|---|

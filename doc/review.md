@@ -114,6 +114,7 @@ ngspice thread) and about half of it for the model bench (two sweeps at once ins
 | helm_current | settle | 4 | 307 | 409 |
 | helm_current | power | 1 | 25 | 25 |
 | helm_current | amp_ri | 1 | 12 | 12 |
+| helm_current | model (two sweeps at once in each run) | 4 | 1135 | 2255 |
 
 The build, pytest (254 tests, 50 s), the own rule check and core.toml together took about 3
 minutes: DRC, LVS and extraction of eight cells about 1 minute, core's rows 108 s, and core ended
@@ -123,11 +124,12 @@ reached only by the transient fallback (sample 11 at code 46 of the low range, 1
 the high, 16 at codes 10 and 30, 17 at code 116); each such code was solved alone with Sparse and
 the sweep went on from the next code, where the run of 0f6614c had swept the whole range again.
 
-Settle, power and amp_ri took 307, 25 and 12 s and gave the figures of the run before (settle 239 to 303 ns, 1.69 mW, 1706 ohm). The model bench and the two faults were still running when
-this page was written (08:00 UTC, the session's end), so the run's total is a projection from their
-times in the runs before: the model bench about 1,100 s of wall time on two cores (its tt and ss_cold
-runs alone took 236 s and 1,213 s of CPU, `signoff sim signoff/helm_current.toml model --corner C`) and the faults about 1,370 s as in the 2-core run of 47920cf (crossed_steering_lines reruns transfer,
-replica_one_short the model bench at every corner). That gives about 130 minutes on two cores,
+Settle, power and amp_ri took 307, 25 and 12 s and gave the figures of the run before (settle 239
+to 303 ns, 1.69 mW, 1706 ohm), and the model bench 1135 s (model_agreement 0.0088 to 0.0094 LSB, as
+before). The spec check of helm_current.toml thus ended at 108 minutes into the run. The two faults
+were still running when this page was written (08:20 UTC, the session's end), so the run's total is
+a projection with their time in the 2-core run of 47920cf, about 1,370 s (crossed_steering_lines
+reruns transfer, replica_one_short the model bench at every corner). That gives about 130 minutes on two cores,
 against the plan's 65 and CI's limit of 120: this CI would not land on a 2-core machine. The
 linearity bench is 60 % of it, and its cost is the sweep's gmin stepping, at 28 to 34 points a range (the first included) in
 every sample (signoff/pending: sweep_time, ci_time). The first 2-core run of this work, with the
