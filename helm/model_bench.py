@@ -13,7 +13,8 @@ leaf blocks, the drawn core extracted). At the corner it
    - sink: hc_bias and hc_sink, fed 64 unit currents by a bench source, its output at the level of
            x; gives the current that the sink pulls out of x;
 2. writes the model's parameters (params.txt), naming the block run behind each one;
-3. runs the model and the whole transistor circuit over the 128 codes in both ranges, in the
+3. runs the model over the 128 codes in both ranges (a DC sweep) and the whole transistor circuit
+   (a transient staircase, helm/staircase.py, or the DC sweeps where the staircase fails), in the
    environment of the other benches (benches/environment.inc), and
 4. prints model_err_lsb, the worst |model - transistors| in LSB of its range.
 
@@ -32,7 +33,7 @@ from pathlib import Path
 
 import numpy as np
 
-from helm import measure, post
+from helm import measure, post, staircase
 
 ROOT = Path.cwd()
 CODES = measure.CODES
@@ -395,6 +396,20 @@ def sweep_job(folder, title, body, rng, first, last, klu, log):
     return np.array([found[code] for code in range(first, last + 1)])
 
 
+def staircase_curves(folder, title, log):
+    """Both ranges of the whole transistor circuit from one transient staircase (helm/staircase.py).
+
+    None where the staircase failed or a hold did not settle, with the reason logged; the bench
+    then sweeps.
+    """
+    try:
+        found = staircase.run(folder, title, header(klu=True), TRANSISTORS, ROOT / "benches/environment.inc", (0, 1))
+    except staircase.StaircaseError as error:
+        log(f"{title}: {error}; both ranges are swept instead")
+        return None
+    return {"low": found[0], "high": found[1]}
+
+
 def sweeps(folder, title, body, klu, jobs, log):
     """Output current at the 128 codes of both ranges, the chunks run side by side."""
     tasks = {}
@@ -493,8 +508,12 @@ def main():
         log(f"parameters written to {folder / 'params.txt'}")
         model = sweeps(folder / "model", "model sweep", model_body(params), klu=False, jobs=1, log=log)
         log("model swept over 128 codes in both ranges (model/*/run.log)")
-        circuit = sweeps(folder / "transistors", "transistor sweep", TRANSISTORS, klu=True, jobs=JOBS, log=log)
-        log("whole transistor circuit swept over 128 codes in both ranges (transistors/*/run.log)")
+        circuit = staircase_curves(folder / "transistors", "transistor staircase", log)
+        if circuit is None:
+            circuit = sweeps(folder / "transistor_sweeps", "transistor sweep", TRANSISTORS, klu=True, jobs=JOBS, log=log)
+            log("whole transistor circuit swept over 128 codes in both ranges (transistor_sweeps/*/run.log)")
+        else:
+            log("whole transistor circuit at 128 codes in both ranges from the staircase (transistors/run.log)")
         worst = {}
         with open(folder / "model_curves.csv", "w") as out:
             out.write(f"# model bench at corner {corner}: output current into iout, transistors and model\n")

@@ -604,3 +604,66 @@ shrinks it after one of more than 3 itl2 / 4), so with itl2 = 12 a hard point ca
 gmin in ever smaller steps. The limits were taken out again, and the CI run was restarted with
 ngspice's defaults. A shorter itl2 alone, or a cap on a sweep's Newton iterations, is left for the
 sweep's own work (signoff/pending: sweep_time).
+
+## A staircase in place of the DC sweep
+
+Timing each point of the low-range sweep at tt (nominal, every leaf extracted, KLU, a copy of the
+transfer deck with `dc vcode 0 127 1` and the sweep marks of the model bench, its log stamped line
+by line) showed where a curve's time goes: the 103 points that converge from their neighbour took
+8.3 s together, the 24 fallbacks 93 s (3.1 to 6.1 s each, about 0.6 s of failed Newton steps and
+3 s of gmin stepping from zero), and the first operating point 6.6 s. Three more changes to the
+sweep left it as it was: itl2 = 12, 20, 25 and 30 (25 fallbacks each, 96 to 101 s against 110 s),
+gmin = 1e-9 and 1e-7 (24 fallbacks, the same time), and sweeping the even and the odd codes apart
+(20 and 19 fallbacks in their first 64 points, stopped there).
+
+A transient does what the sweep cannot: between two points each node sees its capacitance as a
+conductance C/dt to where it was, so a short step across an edge keeps Newton's iterates near the
+last solution. The staircase holds each code for 10 us and steps the pins with the bench's own
+2 ns edges. The breakpoint at each edge puts steps of 0.2 ns across it, and with `.options
+trtol=1e4` the truncation error no longer limits the step, so after the edge the step doubles, from
+0.16 ns to the 4 us of tmax, about 21 points a code. The last steps of a hold are then far longer
+than any time constant of the circuit and the value at its end is the DC solution. Copies of the
+transfer deck (codes 14 to 34, low range, the same corner files and extracted leaves) gave:
+
+| Deck | Corner | Time for 21 codes | Points a code | Largest difference from the DC sweep |
+|---|---|---|---|---|
+| DC sweep | tt | 18 s of the sweep's 110 s | 1 | |
+| staircase, trtol as set (7), hold 20 us, tmax 5 us | tt | 54 s | 98 | 8.7e-7 LSB |
+| staircase, trtol 1000, hold 20 us, tmax 5 us | tt | 20 s | 32 | 4.8e-7 LSB (against the run above) |
+| staircase, trtol 1e4, hold 10 us, tmax 4 us | tt | 16 s | 21 | 3.9e-6 LSB |
+| staircase, trtol 1e7, hold 4 us, tmax 1 us | tt | 18 s | 20 | 2.5e-5 LSB |
+| staircase, trtol 1e7, hold 0.5 us, tmax 0.2 us | tt | 14 s | 16 | 0.011 LSB (not settled) |
+| staircase, 50 ns edges, trtol 1000, hold 40 us | ss_cold | stopped: timestep too small | | |
+| staircase, 200 ns edges | tt | stopped: timestep too small | | |
+| bits as smooth tanh edges with no breakpoints, tmax 1 to 5 us | tt | stopped: timestep too small | | |
+| DC sweep | ss_cold | 91 s | 1 | |
+| staircase, trtol 1e7, hold 10 us, tmax 4 us | ss_cold | 20 s | 21 | 4.0e-6 LSB |
+
+The times include ngspice's start and the first operating point, about 6.5 s. The edges must stay
+short. A time step whose Newton iteration fails is tried again from the failed iterate, since
+the kit's OSDI devices read the node voltages themselves and nothing restores the last solution,
+so a step that has to cross a whole bit flip (a slow edge taken in long steps, or an edge without
+a breakpoint) never recovers and ngspice stops with "timestep too small". With 2 ns edges no step
+failed in any of these runs.
+
+A change of range swings the output across both mirrors and settles more slowly: at the end of
+the first hold of the high range the output still moved by 2e-3 LSB over its last long step. So
+code 0 of the high range is held twice and only the second hold is kept (helm/staircase.py). The
+whole staircase of both ranges (257 holds) then agreed with the two DC sweeps within 6.3e-6 LSB in
+the low range and 2.1e-5 LSB in the high at tt, and within 5.2e-6 LSB (low range) at ss_cold,
+each run taking about 150 s with six other simulations sharing the machine.
+
+The benches keep the sweep as their fallback and judge every hold before they keep its end: the
+end must agree with the point one long step earlier (at least 1 us before it) within 1e-3 LSB. A
+hold that does not, a transient that ends early, a missing or garbled table, or an operating
+point reached only by ngspice's transient fallback ends the staircase, and both ranges are then
+swept as before, with the reason in the bench's log. The product benches with the staircase gave:
+
+- linearity, samples 1 and 2 at tt (`signoff sim signoff/helm_current.toml linearity --corner tt
+  --samples 2`): 300 s of CPU for both, against about 220 s a sample for the two sweeps on an idle
+  core and 325 s a sample in the 2-core CI run of 5f7cc66. The same samples swept with
+  sweep_job gave the same worst DNL, INL and zero-code output within 1.1e-5 LSB, and curves within
+  2.1e-5 LSB;
+- model, every corner (`signoff sim signoff/helm_current.toml model --corner C`): model_agreement
+  0.0088 to 0.0095 LSB as before; 162 s of CPU at ss_cold against 1213 s with the sweeps, and
+  420 s for tt, ss_hot and ff_hot together. No hold fell back to the sweep.
