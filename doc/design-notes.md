@@ -627,7 +627,7 @@ transfer deck (codes 14 to 34, low range, the same corner files and extracted le
 
 | Deck | Corner | Time for 21 codes | Points a code | Largest difference from the DC sweep |
 |---|---|---|---|---|
-| DC sweep | tt | 18 s of the sweep's 110 s | 1 | |
+| DC sweep | tt | about 34 s (its 20 steps took 27 s within the whole sweep) | 1 | |
 | staircase, trtol as set (7), hold 20 us, tmax 5 us | tt | 54 s | 98 | 8.7e-7 LSB |
 | staircase, trtol 1000, hold 20 us, tmax 5 us | tt | 20 s | 32 | 4.8e-7 LSB (against the run above) |
 | staircase, trtol 1e4, hold 10 us, tmax 4 us | tt | 16 s | 21 | 3.9e-6 LSB |
