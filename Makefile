@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES   := hc_bias hc_cell hc_inv hc_driver hc_sink hc_amp hc_omirror_p hc_omirror_n
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-DRAWN    := hc_amp hc_omirror_p hc_omirror_n hc_sink hc_bias hc_inv hc_cell hc_array
+DRAWN    := hc_amp hc_omirror_p hc_omirror_n hc_sink hc_bias hc_inv hc_driver hc_cell hc_array
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
@@ -29,8 +29,8 @@ build/xschem/%.spice: xschem/%.sch
 # time; the later scripts keep theirs in build/layout/CELL.work
 layout: $(LAYOUTS)
 
-# the array places the unit cell and reads the placement table
-build/layout/hc_array.gds: build/layout/hc_cell.gds spice/hc_array_placement.txt
+# the array places the unit cell and the bit driver, and reads the placement table
+build/layout/hc_array.gds: build/layout/hc_cell.gds build/layout/hc_driver.gds spice/hc_array_placement.txt
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout

@@ -58,12 +58,18 @@ box values -1 -1 7 12
 erase labels
 cellname rename hc_cell hc_array_unit
 
-proc driver {device w l topc botc} {
-    return [magic::gencell_makecell sg13g2::$device w $w l $l nf 1 guard 0 \
-        topc $topc botc $botc viasrc 0 viadrn 0 viagate 0 doports 0]
-}
-set pull_up [driver sg13_hv_pmos 4 0.5 0 1]
-set pull_down [driver sg13_hv_nmos 2 0.6 1 0]
+# bit driver from layout/hc_driver.tcl, labels off as for the unit; its pins and rails in its own
+# coordinates (origin at its lower left)
+path search [concat [path search] [file normalize ../hc_driver.work]]
+load hc_driver
+box values -1 -1 15 23
+erase labels
+cellname rename hc_driver hc_array_driver
+set driver_w 14.0
+set driver_h 22.02
+array set driver_pin {b 6.0 on 3.13 off 10.87}
+set driver_vdd {20.8 22.02}
+set driver_vss {0 0.6}
 
 cellname create hc_array
 load hc_array
@@ -188,89 +194,58 @@ for {set row 0} {$row < $rows} {incr row} {
     }
 }
 
-# bit drivers below the grid, with one Metal3 track a steering line running over them
-set driver_pitch 2.2
-set driver_left -5.0
-set p_y -4.0
-set n_y -8.6
-set gate_y -6.8
-set tie_n {-1.1 -0.7}
-set tie_p {-10.6 -10.2}
-set bottom -11.3
-set driver_right [expr {$driver_left + 13 * $driver_pitch}]
+# bit drivers in a row below the tracks, b6 at the left; each steering line on one Metal3 track
+set driver_top -8.0
+set driver_bottom [expr {$driver_top - $driver_h}]
+set bottom $driver_bottom
 proc track_y {k} { return [expr {-1.55 - 0.45 * $k}] }
+set drivers {b6 b5 b4 b3 b2 b1 b0}
+proc driver_x {bit} {
+    global drivers driver_w
+    return [expr {[lsearch $drivers $bit] * $driver_w}]
+}
+foreach bit $drivers {
+    place hc_array_driver 0 [driver_x $bit] $driver_bottom
+}
+set driver_right [expr {[llength $drivers] * $driver_w}]
 
-# steering buses down the left side to their tracks
+# steering buses down the left side to their tracks; each driver output up to its track
 foreach name $steering k [lsearch -all $steering *] {
     set x [dict get $steering_x $name]
     set y [track_y $k]
     rect metal4 [expr {$x - 0.12}] [expr {$y - 0.15}] [expr {$x + 0.12}] \
         [expr {($rows - 1) * $pitch_y + [line_y $top_line] + 0.15}]
     via via3 $x $y
+    regexp {^(b[0-6])_(on|off)$} $name -> bit side
+    set pin_x [expr {[driver_x $bit] + $driver_pin($side)}]
+    rect metal2 [expr {$pin_x - 0.11}] [expr {$driver_top - 0.4}] [expr {$pin_x + 0.11}] [expr {$y + 0.2}]
+    via via2 $pin_x $y
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.1}] [expr {$pin_x + 0.4}] [expr {$y + 0.1}]
 }
 
-foreach name $steering k [lsearch -all $steering *] {
-    set x [expr {$driver_left + $k * $driver_pitch}]
-    place $pull_up 0 $x $p_y
-    place $pull_down 0 $x $n_y
-    # sources to the ties
-    rect metal1 [expr {$x - 0.57}] [expr {$p_y + 1.9}] [expr {$x - 0.31}] [lindex $tie_n 1]
-    rect metal1 [expr {$x - 0.62}] [lindex $tie_p 0] [expr {$x - 0.36}] [expr {$n_y - 0.9}]
-    # gate join and drain join
-    rect metal1 [expr {$x - 0.115}] [expr {$n_y + 1.045}] [expr {$x + 0.115}] [expr {$p_y - 2.045}]
-    rect metal1 [expr {$x + 0.48}] [expr {$n_y + 0.7}] [expr {$x + 0.7}] [expr {$p_y - 1.7}]
-    via via1 $x $gate_y
-    via via1 [expr {$x + 0.59}] $gate_y
-    rect metal2 [expr {$x - 0.16}] [expr {$gate_y - 0.16}] [expr {$x + 0.16}] [expr {$gate_y + 0.16}]
-    # output up to its track
-    set y [track_y $k]
-    rect metal2 [expr {$x + 0.48}] [expr {min($gate_y, $y) - 0.2}] [expr {$x + 0.7}] [expr {max($gate_y, $y) + 0.2}]
-    via via2 [expr {$x + 0.59}] $y
-    set bus_x [dict get $steering_x $name]
-    # long enough for the Metal3 minimum area where the bus and the output nearly meet
-    set x2 [expr {max($bus_x + 0.2, $x + 0.75)}]
-    set x1 [expr {min($bus_x - 0.2, $x + 0.43, $x2 - 0.8)}]
-    rect metal3 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
-    if {[string match *_on $name]} {
-        # bit input down to the bottom edge
-        rect metal2 [expr {$x - 0.11}] $bottom [expr {$x + 0.11}] $gate_y
-    } else {
-        # input from the on line of the same bit
-        rect metal2 [expr {$x - $driver_pitch + 0.48}] [expr {$gate_y - 0.11}] [expr {$x + 0.11}] [expr {$gate_y + 0.11}]
+# the drivers' rails carried out past the row on Metal1, then up to a Metal3 line each: vdd to both
+# vdd buses, vss to both vss buses
+set vdd_y [expr {$driver_bottom + ([lindex $driver_vdd 0] + [lindex $driver_vdd 1]) / 2.0}]
+set vss_y [expr {$driver_bottom + ([lindex $driver_vss 0] + [lindex $driver_vss 1]) / 2.0}]
+set rail_left -2.0
+set rail_right [expr {$driver_right + 2.0}]
+foreach y [list $vdd_y $vss_y] {
+    rect metal1 $rail_left [expr {$y - 0.3}] $rail_right [expr {$y + 0.3}]
+    foreach x [list [expr {$rail_left + 0.6}] [expr {$rail_right - 0.6}]] {
+        via via1 $x $y
+        via via2 $x $y
+        rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     }
-    # vdd from the upper tie to the driver vdd line; vss from the lower tie to the vss line
-    set x_tie [expr {$x - 1.0}]
-    via via1 $x_tie [expr {[lindex $tie_n 0] + 0.2}]
-    via via2 $x_tie [expr {[lindex $tie_n 0] + 0.2}]
-    rect metal2 [expr {$x_tie - 0.2}] [lindex $tie_n 0] [expr {$x_tie + 0.2}] [lindex $tie_n 1]
-    via via1 $x_tie [expr {[lindex $tie_p 0] + 0.2}]
-    via via2 $x_tie [expr {[lindex $tie_p 0] + 0.2}]
-    rect metal2 [expr {$x_tie - 0.2}] [lindex $tie_p 0] [expr {$x_tie + 0.2}] [lindex $tie_p 1]
 }
-
-# driver wells and ties
-rect nwell [expr {$driver_left - 2.2}] [expr {$p_y - 2.7}] [expr {$driver_right + 2.2}] 0
-proc tie {diffusion contact x1 y1 x2 y2} {
-    rect $diffusion $x1 $y1 $x2 $y2
-    set y [expr {($y1 + $y2) / 2.0}]
-    rect $contact [expr {$x1 + 0.2}] [expr {$y - 0.08}] [expr {$x2 - 0.2}] [expr {$y + 0.08}]
-    rect metal1 $x1 $y1 $x2 $y2
-}
-tie hvnsd hvnsc [expr {$driver_left - 1.5}] [lindex $tie_n 0] [expr {$driver_right + 1.5}] [lindex $tie_n 1]
-tie hvpsd hvpsc [expr {$driver_left - 1.5}] [lindex $tie_p 0] [expr {$driver_right + 1.5}] [lindex $tie_p 1]
-
-# driver vdd line to both vdd buses; vss line to both vss buses
-rect metal3 [expr {$vdd_left - 0.4}] [lindex $tie_n 0] [expr {$vdd_right + 0.4}] [lindex $tie_n 1]
-rect metal3 [expr {$driver_left - 1.5}] [lindex $tie_p 0] [expr {[lindex $vss_x 1] + 0.2}] [lindex $tie_p 1]
-set y_tie_n [expr {[lindex $tie_n 0] + 0.2}]
-set y_tie_p [expr {[lindex $tie_p 0] + 0.2}]
+rect metal3 [expr {$vdd_left - 0.4}] [expr {$vdd_y - 0.3}] [expr {$vdd_right + 0.4}] [expr {$vdd_y + 0.3}]
+rect metal3 [expr {$rail_left}] [expr {$vss_y - 0.3}] [expr {[lindex $vss_x 1] + 0.2}] [expr {$vss_y + 0.3}]
 foreach x [list $vdd_left $vdd_right] {
-    via via3 $x $y_tie_n
-    rect metal4 [expr {$x - 0.4}] [lindex $tie_n 0] [expr {$x + 0.4}] $top
+    via via3 $x $vdd_y
+    rect metal4 [expr {$x - 0.4}] [expr {$vdd_y - 0.3}] [expr {$x + 0.4}] $top
 }
 foreach x $vss_x {
-    via via3 $x $y_tie_p
-    rect metal4 [expr {$x - 0.15}] [lindex $tie_p 0] [expr {$x + 0.15}] [expr {($rows - 1) * $pitch_y + [line_y $top_line] + 0.15}]
+    via via3 $x $vss_y
+    rect metal4 [expr {$x - 0.15}] [expr {$vss_y - 0.3}] [expr {$x + 0.15}] [expr {($rows - 1) * $pitch_y + [line_y $top_line] + 0.15}]
 }
 # x and rep buses over the rows
 foreach x [list $rep_x $x_x] {
@@ -286,7 +261,7 @@ set index 0
 set half [expr {$top / 2.0}]
 foreach {name layer x1 y1 x2 y2} [list \
     vdd metal4 [expr {$vdd_left - 0.4}] $half [expr {$vdd_left + 0.4}] [expr {$half + 1}] \
-    vss metal3 [expr {$driver_right + 2}] [lindex $tie_p 0] [expr {$driver_right + 3}] [lindex $tie_p 1] \
+    vss metal3 [expr {[lindex $vss_x 1] - 0.5}] [expr {$vss_y - 0.3}] [expr {[lindex $vss_x 1] + 0.2}] [expr {$vss_y + 0.3}] \
     vbp metal2 [expr {$vbp_x - 0.2}] $half [expr {$vbp_x + 0.2}] [expr {$half + 1}] \
     vbpc metal2 [expr {$vbpc_x - 0.2}] $half [expr {$vbpc_x + 0.2}] [expr {$half + 1}]] {
     box values $x1 $y1 $x2 $y2
@@ -294,7 +269,7 @@ foreach {name layer x1 y1 x2 y2} [list \
     port make [incr index]
 }
 foreach bit {6 5 4 3 2 1 0} {
-    set x [expr {$driver_left + [lsearch $steering b${bit}_on] * $driver_pitch}]
+    set x [expr {[driver_x b$bit] + $driver_pin(b)}]
     box values [expr {$x - 0.11}] $bottom [expr {$x + 0.11}] [expr {$bottom + 0.4}]
     label b$bit c metal2
     port make [incr index]
@@ -305,13 +280,8 @@ foreach name {x rep} x [list $x_x $rep_x] {
     port make [incr index]
 }
 
-# device cells named after the block and kept here; the block one level up
-set cells {}
-foreach cell [list $pull_up $pull_down] {
-    cellname rename $cell hc_array_$cell
-    lappend cells hc_array_$cell
-}
-foreach cell [concat $cells hc_array_unit] {
+# the unit and the driver renamed after the block and kept here; the block one level up
+foreach cell {hc_array_unit hc_array_driver} {
     cellname filepath $cell [pwd]
     writeall force $cell
 }

@@ -15,11 +15,10 @@ def main(path=TABLE):
            "",
            f".subckt hc_array vdd vss vbp vbpc {' '.join(bits)} x rep",
            "",
-           "* bit drivers: bit -> on line (complement) -> off line (true)",
-           "* on low steers a unit to x, so bit = 1 sends its group to x"]
+           "* bit drivers, make before break: on low steers a unit to x, so bit = 1 sends its group to x",
+           "* (xschem/hc_driver.sch)"]
     for bit in reversed(range(BITS)):
-        out.append(f"xb{bit}_on vdd vss b{bit} b{bit}_on hc_inv")
-        out.append(f"xb{bit}_off vdd vss b{bit}_on b{bit}_off hc_inv")
+        out.append(f"xb{bit} vdd vss b{bit} b{bit}_on b{bit}_off hc_driver")
 
     # units in table order, row by row; dummies are drawn shorted to vdd and have no instance
     count = dict.fromkeys(GROUPS, 0)

@@ -118,8 +118,15 @@ The Verilog-A model (model/helm_current.va, compiled with OpenVAF) is
 with the code and range pins decoded by tanh. The model bench (helm/model_bench.py) takes every
 parameter from block runs at the corner (the unit current from one hc_cell fed by hc_bias, the
 sink's current for 64 bench units, the gains, offset and output conductance from hc_amp and both
-output mirrors), then sweeps the model and the whole transistor circuit over the 128 codes of both
-ranges and compares them; its log names the block run behind each parameter. The datasheet,
+output mirrors), then runs the model and the whole transistor circuit over the 128 codes of both
+ranges and compares them; its log names the block run behind each parameter. The transistor
+curves of the model and linearity benches come from a transient staircase (helm/staircase.py):
+each code is held for 10 us behind the bench's 2 ns pin edges, and the end of each hold, judged
+settled, is the DC solution at that code within 2e-5 LSB of a DC sweep. A DC sweep of this circuit
+restarts from zero at a fifth of its codes at tt and at every code at ss_cold, because the kit's
+device model does not limit Newton's steps across a bit flip; the staircase's short steps at each
+edge follow the flip instead (doc/design-notes.md, "A staircase in place of the DC sweep"). Where
+a staircase fails or a hold has not settled, the bench sweeps as before. The datasheet,
 doc/datasheet.md, lists every figure with its conditions and its run.
 
 ## Commands
