@@ -667,3 +667,11 @@ swept as before, with the reason in the bench's log. The product benches with th
 - model, every corner (`signoff sim signoff/helm_current.toml model --corner C`): model_agreement
   0.0088 to 0.0095 LSB as before; 162 s of CPU at ss_cold against 1213 s with the sweeps, and
   420 s for tt, ss_hot and ff_hot together. No hold fell back to the sweep.
+
+## Drawing hc_driver
+
+The first drawing of hc_driver (layout/hc_driver.tcl) failed the kit's DRC at two places, M2.b:
+each fed-back line's via onto its NOR gate had a 0.3 um Metal2 pad, which came 0.19 um from the
+other fed-back line's track, against 0.21 um. The 0.22 um tracks themselves enclose the vias, so
+the pads were taken out; DRC is then clean, LVS matches and the driver rows are met on the
+extracted cell (doc/layout.md, "hc_driver").

@@ -1,8 +1,9 @@
 # Layout
 
 Every leaf of helm-current is drawn: the unit array with its replica and bit drivers (hc_array,
-with its unit cell hc_cell), the sink, the bias, the range inverter, the amplifier and both output
-mirrors. Each is a short Magic Tcl script in `layout/` that places the kit's device generators
+with its unit cell hc_cell), the sink, the bias, the range inverter, the amplifier, both output
+mirrors and the make-before-break bit driver hc_driver, which is not yet in the array. Each is a
+short Magic Tcl script in `layout/` that places the kit's device generators
 (`sg13g2::sg13_hv_nmos`, `sg13_hv_pmos`, `rppd`) finger by finger and draws every wire by hand.
 `make layout` runs the scripts and writes `build/layout/CELL.mag` and `CELL.gds`; the scripts of
 the later cells keep their generated device cells in `build/layout/CELL.work`, so that no two
@@ -15,15 +16,16 @@ scripts overwrite each other's. Nothing under `build/` is committed.
 | hc_sink | 13669 | 814 | layout/hc_sink.tcl |
 | hc_bias | 6073 | 793 | layout/hc_bias.tcl |
 | hc_inv | 57 | 2 | layout/hc_inv.tcl |
+| hc_driver | 308 | 31 | layout/hc_driver.tcl |
 | hc_amp | 2020 | 140 | layout/hc_amp.tcl |
 | hc_omirror_p | 4576 | 275 | layout/hc_omirror_p.tcl |
 | hc_omirror_n | 8722 | 574 | layout/hc_omirror_n.tcl |
 
-Areas and wiring are from `signoff run signoff/core.toml` on the commit that drew every leaf. The
-leaves add up to about 56,700 um2, against the plan's 42,000: the array is 21,600 um2 against about
-15,000, because every grid row carries 22 row lines and two bias tracks between vdd tracks, and the
-sink is 13,700 um2 against about 10,000. The pictures come from `make plots`
-(layout/plot.py on the GDS of `make layout`).
+Areas and wiring are from `signoff run signoff/core.toml` on the commit that drew every leaf
+(hc_driver's on the commit that drew it). The leaves but hc_driver add up to about 56,700 um2,
+against the plan's 42,000: the array is 21,600 um2 against about 15,000, because every grid row
+carries 22 row lines and two bias tracks between vdd tracks, and the sink is 13,700 um2 against
+about 10,000. The pictures come from `make plots` (layout/plot.py on the GDS of `make layout`).
 
 ![hc_array](plots/hc_array_layout.png)
 
@@ -34,6 +36,8 @@ sink is 13,700 um2 against about 10,000. The pictures come from `make plots`
 ![hc_bias](plots/hc_bias_layout.png)
 
 ![hc_inv](plots/hc_inv_layout.png)
+
+![hc_driver](plots/hc_driver_layout.png)
 
 ![hc_amp](plots/hc_amp_layout.png)
 
@@ -111,6 +115,40 @@ tie strip. The array's drivers are the same devices drawn in its driver row. A d
 is a heavier load than the plan assumed (1.1 pF), and this inverter misses its 5 ns edge into it;
 doc/design-notes.md says why the drivers stay this size for now.
 
+## hc_driver
+
+14.0 x 22.02 um, so that seven fit side by side under the array's 98.6 um. From the bottom: the vss
+strip (Metal1, full width, y 0 to 0.6 um, its substrate tie 0.27 um inside the cell's edges), the
+inverters' NMOS (M9 and the two 2 um fingers of M11 in one three-finger device cell), the NOR NMOS
+(M6 and M5 about their shared drain, the tie M7), the n-well from y = 7.3 um to the top across the
+full width, the NOR PMOS (M4 and M3), the inverters' PMOS (M8, and M10 in two 6 um fingers) and the
+vdd strip (Metal1, full width, y 20.8 to 22.02 um, its n-well tie 0.62 um inside the well). The off
+half is the on half mirrored about x = 7 um; M1 over M2 stand on that axis. Each NOR's PMOS pair
+sits over its NMOS pair on the same poly gates, which cross the well edge, so the channel between
+them holds only the NOR's output, its series node and its bit input on Metal1, and the two fed-back
+lines on Metal2. The inverters stand at the outer sides and reach past the NOR rows on a Metal1
+line at the cell's side edge (on_m) and two Metal2 lines (the NOR output and the line). Pins: b on
+Metal2 (0.22 um wide, centred at x = 6.0 um) from the bottom edge, on and off on Metal2 (0.22 um,
+centred at x = 3.13 and 10.87 um) from the top edge, vdd and vss the strips. The cell draws no
+Metal3 or Metal4, so the array's tracks and buses may run over it. M10, M11, M19 and M20 are drawn
+as fingers, which LVS merges at the schematic's total widths, so the schematic is unchanged.
+
+`signoff run signoff/core.toml` on the commit that drew it: no DRC violation, 20 devices and 5 ports
+matched, 31.3 fF of wiring, and the driver rows on the extracted cell (the schematic's figures from
+`signoff sim` with `--schematic` beside them):
+
+| Corner | driver_edge (ns) | schematic | driver_mbb (ns) | schematic |
+|---|---|---|---|---|
+| tt | 2.24 | 2.21 | 0.236 | 0.283 |
+| ss_cold | 2.51 | 2.55 | 0.493 | 0.533 |
+| ff_hot | 2.08 | 2.04 | 0.086 | 0.137 |
+| ss_hot | 3.44 | 3.39 | 0.657 | 0.720 |
+
+The make leads the break by 0.04 to 0.06 ns less than on the schematic: the extracted devices drop
+the kit's pre-layout allowance for overlap and fringe capacitance (pre_layout=0) and carry the drawn
+wiring instead. The drawn wiring helps the lead: the same ff_hot run with the wiring capacitors
+taken out of the extracted netlist gives 0.023 ns.
+
 ## hc_amp
 
 | Row | Order | Finger | Matching |
@@ -173,6 +211,8 @@ capacitance-only extraction, and one row set on each block alone at the four loc
 | bias_ibn, bias_iba | hc_bias | each copy against 10 uA, into its next stage's level | -1 to 1 % | the plan's 10:1 ratio error |
 | bias_unit | hc_bias | one unit (as hc_cell) on vbp and vbpc against 1 uA, into 0.42 vdd | -1 to 1 % | as above |
 | inv_edge | hc_inv | slower 10-90 % edge into the drawn b6 line (1.1 pF and 64 gates) | 5 ns | the plan's edge budget |
+| driver_edge | hc_driver | slower 10-90 % edge of either line, either direction, into the drawn b6 line | 5 ns | the plan's edge budget |
+| driver_mbb | hc_driver | make before break, the shorter of the two edges of b, at the switch's conduction level | 0 ns | no unit cut off while a bit changes |
 | array_step | hc_array | full-scale step against 127 units taken from the replica | -0.2 to 0.2 % | a lost or extra unit is 0.79 % |
 | placement_centroid | hc_array | farthest group centroid from the centre, from the table | 0.5 pitch | the plan's placement rule |
 | placement_gradient_zero, placement_gradient_inl | hc_array | zero-code and worst INL under a 1 % linear gradient, worst direction | 0.05 LSB each | the plan's placement rule |
@@ -225,5 +265,5 @@ it when one of its two edges lies on such a part.
 Its cases (tests/cases/layout_cases.py, run by tests/test_rules.py) hold an N+ area 25 um from the
 nearest tie and a 30 um strip that starts 1 um from one, a wide Metal2 line with a 0.3 um line
 0.21 um beside it, and 11 um Metal1 blocks 0.5 um apart; each fails. The same shapes drawn to the
-rule, an N+ area inside a well, narrow lines and a short parallel run pass. On all eight drawn
+rule, an N+ area inside a well, narrow lines and a short parallel run pass. On all nine drawn
 cells (`make rules`) the script finds no violation.
