@@ -675,3 +675,38 @@ each fed-back line's via onto its NOR gate had a 0.3 um Metal2 pad, which came 0
 other fed-back line's track, against 0.21 um. The 0.22 um tracks themselves enclose the vias, so
 the pads were taken out; DRC is then clean, LVS matches and the driver rows are met on the
 extracted cell (doc/layout.md, "hc_driver").
+
+## The bit drivers in the array
+
+With the staircase, a bit driver no longer decides how often a whole-circuit curve restarts from
+zero, so the make-before-break driver hc_driver (candidate b of "The bit drivers broke before they
+made") went into the array: seven cells of 14.0 x 22.02 um side by side under the grid, each line
+on Metal2 up to its own Metal3 track (doc/layout.md). The array grew from 21,586 to 23,689 um2; DRC
+is clean and LVS matches the generated netlist, which now names one hc_driver a bit. The drawn b6
+line is 1.09 pF (on) and 1.12 pF (off) of wiring, the load the driver was sized for.
+
+`signoff run signoff/core.toml` on that commit gave, at the four corners:
+
+| Figure | With the hc_inv pairs | With hc_driver |
+|---|---|---|
+| slower edge into the b6 line (inv_edge) | 4.7 to 9.2 ns | 2.08 to 3.44 ns |
+| make before break at the switch's conduction level (driver_mbb) | (breaks first on the 127 -> 0 step) | 0.086 to 0.657 ns |
+| vbp's kick, 0 -> 127 | 0.88 to 0.97 mV | 0.91 to 1.07 mV |
+| vbp's kick, 127 -> 0 | 0.90 to 3.38 mV | 0.87 to 1.01 mV |
+| vbpc's kick, worse step | 53 to 128 mV | 9 to 15 mV |
+| rep's kick, 0 -> 127 and 127 -> 0 | 2.85 to 3.08 and 2.22 to 2.79 mV | 2.66 to 2.96 and 2.57 to 2.84 mV |
+| code current 500 ns after the step | within 0.022 LSB | within 0.019 to 0.021 LSB |
+
+Each bit now makes before it breaks on both edges, and vbpc's kick fell to a tenth. The lines of a
+pair cross at 0.3 to 1.9 V in the array, higher than on the driver's bench with the b6 load alone
+(0.47 to 0.68 V), and vbp's kick still passes 1 mV by up to 7 % at tt and ff_hot, so
+array_vbp_kick stays in signoff/pending with rep's kick; both are left to the layout's shields and
+balance (R7-1).
+
+The driver costs the whole-circuit benches about a quarter more time: two linearity samples at tt
+took 177 and 193 s each with hc_driver against about 150 s with the hc_inv pairs (`signoff sim
+signoff/helm_current.toml linearity --corner tt --samples 2`, three cores shared), and 90 against
+66 s a sample on the schematic (the same with `--schematic`, on copies of the two arrays). The
+whole-circuit rows at tt gave the figures they had (`signoff sim signoff/helm_current.toml transfer
+settle power amp_ri model --corner tt`): output error 0.560 %, settling 256 and 392 ns, 1.692 mW,
+1706 ohm and the model within 0.0091 LSB.

@@ -2,7 +2,8 @@
 
 Every leaf of helm-current is drawn: the unit array with its replica and bit drivers (hc_array,
 with its unit cell hc_cell), the sink, the bias, the range inverter, the amplifier, both output
-mirrors and the make-before-break bit driver hc_driver, which is not yet in the array. Each is a
+mirrors and the make-before-break bit driver hc_driver, seven of which stand in the array's driver
+row. Each is a
 short Magic Tcl script in `layout/` that places the kit's device generators
 (`sg13g2::sg13_hv_nmos`, `sg13_hv_pmos`, `rppd`) finger by finger and draws every wire by hand.
 `make layout` runs the scripts and writes `build/layout/CELL.mag` and `CELL.gds`; the scripts of
@@ -11,7 +12,7 @@ scripts overwrite each other's. Nothing under `build/` is committed.
 
 | Cell | Area (um2) | Extracted wiring (fF) | Script |
 |---|---|---|---|
-| hc_array | 21586 | 14987 | layout/hc_array.tcl (reads spice/hc_array_placement.txt) |
+| hc_array | 23689 | 15276 | layout/hc_array.tcl (reads spice/hc_array_placement.txt) |
 | hc_cell | 80 | 25 | layout/hc_cell.tcl |
 | hc_sink | 13669 | 814 | layout/hc_sink.tcl |
 | hc_bias | 6073 | 793 | layout/hc_bias.tcl |
@@ -22,10 +23,11 @@ scripts overwrite each other's. Nothing under `build/` is committed.
 | hc_omirror_n | 8722 | 574 | layout/hc_omirror_n.tcl |
 
 Areas and wiring are from `signoff run signoff/core.toml` on the commit that drew every leaf
-(hc_driver's on the commit that drew it). The leaves but hc_driver add up to about 56,700 um2,
-against the plan's 42,000: the array is 21,600 um2 against about 15,000, because every grid row
-carries 22 row lines and two bias tracks between vdd tracks, and the sink is 13,700 um2 against
-about 10,000. The pictures come from `make plots` (layout/plot.py on the GDS of `make layout`).
+(hc_driver's and hc_array's on the commit that put the drivers in the array). The leaves, with
+hc_cell and hc_driver inside the array, add up to about 58,800 um2, against the plan's 42,000: the
+array is 23,700 um2 against about 15,000, because every grid row carries 22 row lines and two bias
+tracks between vdd tracks and the driver row takes 2,100 um2 of it, and the sink is 13,700 um2
+against about 10,000. The pictures come from `make plots` (layout/plot.py on the GDS of `make layout`).
 
 ![hc_array](plots/hc_array_layout.png)
 
@@ -76,9 +78,12 @@ x sits between two rep lines with vss lines between all three, and each bit's tw
 side. Every steering line crosses the gate strip of every M1, and both lines of a pair cross the
 same strips, so their opposite swings cancel there. vdd reaches the units as a mesh: a Metal3 plate
 over each row, a bottom line in each row, a Metal4 strap in every column and Metal4 buses down both
-sides. The 14 bit drivers (two hc_inv a bit: the on line from the bit, the off line from the on
-line) stand in one row under the grid, with their own n-well and substrate-tie strips; the
-steering lines run to them on Metal4 buses down the left side.
+sides. The seven bit drivers (hc_driver, 14.0 um wide) stand side by side in one row under the
+grid, b6 at the left, their n-wells and tie strips abutting. Each line rises from its driver's top
+edge on Metal2 to its own Metal3 track above the row and runs on it to its Metal4 bus down the left
+side; the bit pins leave the drivers' bottom edge on Metal2. The drivers' vdd and vss strips are
+carried past the row on Metal1 and joined there to Metal3 lines that reach the side buses, so no
+via lands inside a driver.
 
 An rc extraction of the array (`make array_ir`: layout/array_ir_rc.toml and helm/array_ir.py) runs
 the array at code 64 fed by hc_bias, finds each unit's own piece of vdd, and averages the drop per
@@ -111,9 +116,8 @@ cascode and switch rows have no end dummies, and the copies have no dummy switch
 ## hc_inv
 
 The NMOS (2/0.6 um) sits under the PMOS (4/0.5 um) with their gate contacts facing, each with its
-tie strip. The array's drivers are the same devices drawn in its driver row. A drawn steering line
-is a heavier load than the plan assumed (1.1 pF), and this inverter misses its 5 ns edge into it;
-doc/design-notes.md says why the drivers stay this size for now.
+tie strip. It is the range inverter; the array's bit drivers are hc_driver. Its bench still drives
+the drawn b6 line (4.7 to 9.2 ns, no row reads it), the load for which hc_driver was sized.
 
 ## hc_driver
 
@@ -210,8 +214,7 @@ capacitance-only extraction, and one row set on each block alone at the four loc
 | sink_ratio | hc_sink | out against in at 64 uA, out at 0.42 vdd | -0.1 to 0.1 % | the plan's systematic budget for the sink |
 | bias_ibn, bias_iba | hc_bias | each copy against 10 uA, into its next stage's level | -1 to 1 % | the plan's 10:1 ratio error |
 | bias_unit | hc_bias | one unit (as hc_cell) on vbp and vbpc against 1 uA, into 0.42 vdd | -1 to 1 % | as above |
-| inv_edge | hc_inv | slower 10-90 % edge into the drawn b6 line (1.1 pF and 64 gates) | 5 ns | the plan's edge budget |
-| driver_edge | hc_driver | slower 10-90 % edge of either line, either direction, into the drawn b6 line | 5 ns | the plan's edge budget |
+| inv_edge | hc_driver | slower 10-90 % edge of either line of the array's bit driver, either direction, into the drawn b6 line (1.1 pF and 64 gates) | 5 ns | the plan's edge budget |
 | driver_mbb | hc_driver | make before break, the shorter of the two edges of b, at the switch's conduction level | 0 ns | no unit cut off while a bit changes |
 | array_step | hc_array | full-scale step against 127 units taken from the replica | -0.2 to 0.2 % | a lost or extra unit is 0.79 % |
 | placement_centroid | hc_array | farthest group centroid from the centre, from the table | 0.5 pitch | the plan's placement rule |
