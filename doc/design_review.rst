@@ -169,7 +169,7 @@ The run or test that shows each one closed is kept in ``doc/review.md``.
      - the rep and vbp rows are met in the layout (rep's stubs shielded, each pair's coupling onto
        vbp balanced); the coupling bench steps 127 -> 0 as well and prints each pair's crossing.
      - ``array_coupling`` in both directions at four corners, with a copy run without the lines'
-       capacitance to rep (``doc/design-notes.md``); rep stays open in ``signoff/pending``
+       capacitance to rep (``doc/design-notes.md``); rep and vbp stay open in ``signoff/pending``
    * - R7-2
      - The 2-core CI budget was spent twice: the modes and the macro add 30 to 35 minutes on top
        of a drivers step at 90 to 100 minutes.
@@ -183,7 +183,9 @@ The run or test that shows each one closed is kept in ``doc/review.md``.
      - each candidate judged at the size that meets 5 ns at ss_hot, by its fallbacks a range at
        tt and ss_cold and its time a sample, before it is drawn.
      - the candidates' table in ``doc/design-notes.md``: every candidate fell back at every
-       point, so the array keeps its first drivers (``signoff/pending``)
+       point of the DC sweep; the curves now come from a transient staircase with no fallback,
+       and hc_driver is drawn in the array (``doc/design-notes.md``, "The bit drivers in the
+       array")
    * - R7-4
      - The macro's 0.08 mm2 assumed 42,000 um2 of leaves where 56,700 um2 are drawn.
      - medium

@@ -10,7 +10,7 @@ from the summing node above code 64 and sources it below.
 ```
  iref 10 uA ──► hc_bias ──vbp, vbpc──┬──────────────────────────┐
                   │  │               ▼                          ▼
- b6..b0 ──► hc_inv pairs ──► hc_array: 127 cascoded PMOS    replica: 64 units,
+ b6..b0 ──► hc_driver ───► hc_array: 127 cascoded PMOS    replica: 64 units,
                   │  │        units in binary groups,        always on
                   │  │        steered to X or to vss               │ 64 Iu
                   │  │               │ code x Iu                   ▼
@@ -85,30 +85,29 @@ The runs are:
 | Sink output against input at 64 uA | +0.003 to +0.009 % | extracted hc_sink | core | +-0.1 % (own row) |
 | Bias copies and unit against 10 uA and 1 uA | +0.39 to +0.55 % (the reference's 50 Mohm) | extracted hc_bias | core | +-1 % (own row) |
 | Group centroids; zero-code and INL under a 1 % gradient | 0 pitch; 0 and 0 LSB | placement table, checked against extracted hc_array | core | 0.5 pitch; 0.05 LSB (own rows) |
-| Kick on vbp, 0 -> 127 step | 0.88 to 0.97 mV | extracted hc_array, hc_bias, hc_sink | coupling | 1 mV (own row, worse step) |
-| Kick on vbp, 127 -> 0 step | 0.90 to 3.38 mV (worst ss_hot), missed at ss_hot and ss_cold (signoff/pending) | extracted hc_array, hc_bias, hc_sink | coupling | 1 mV (own row, worse step) |
-| Kick on rep, 0 -> 127 step | 2.85 to 3.08 mV, missed (signoff/pending) | extracted hc_array, hc_bias, hc_sink | coupling | 1 mV (own row, worse step) |
-| Kick on rep, 127 -> 0 step | 2.22 to 2.79 mV, missed (signoff/pending) | extracted hc_array, hc_bias, hc_sink | coupling | 1 mV (own row, worse step) |
-| Bit driver edge into a drawn steering line | 4.7 to 9.2 ns, missed (signoff/pending) | extracted hc_inv | core | 5 ns (own row) |
+| Kick on vbp, 0 -> 127 step | 0.91 to 1.07 mV (worst ff_hot), missed at tt and ff_hot (signoff/pending) | extracted hc_array, hc_bias, hc_sink | core | 1 mV (own row, worse step) |
+| Kick on vbp, 127 -> 0 step | 0.87 to 1.01 mV (worst ff_hot), missed at ff_hot (signoff/pending) | extracted hc_array, hc_bias, hc_sink | core | 1 mV (own row, worse step) |
+| Kick on rep, 0 -> 127 step | 2.66 to 2.96 mV, missed (signoff/pending) | extracted hc_array, hc_bias, hc_sink | core | 1 mV (own row, worse step) |
+| Kick on rep, 127 -> 0 step | 2.57 to 2.84 mV, missed (signoff/pending) | extracted hc_array, hc_bias, hc_sink | core | 1 mV (own row, worse step) |
+| Bit driver edge into a drawn steering line | 2.08 to 3.44 ns (worst ss_hot) | extracted hc_driver | core | 5 ns (own row) |
+| Bit driver's make before break | 0.086 to 0.657 ns (least ff_hot) | extracted hc_driver | core | 0 ns (own row) |
 | b6 against replica mean vdd, code 64, tt | 0.22 uV | rc-extracted hc_array | `make array_ir` | 30 uV (the plan's budget) |
 | Smallest Vds - Vdsat, codes 0, 64, 127, both ranges | 0.108 V (ss_hot), 0.109 V (ss_cold), 0.129 V (ff_hot), 0.171 V (tt) | schematic | oppoints | 0.1 V (the plan's budget, not a row) |
 
 The mismatch rows ran on the extracted leaves, where each drawn device draws its own mismatch, as
 on silicon. Every row also held at the eight crossings beyond the locked corners with the drawn core
 (doc/crossings.md); there the smallest Vds - Vdsat falls to 0.034 V (hc_amp M3 at sf_hot), still in
-saturation. The crossings were not rerun with every leaf drawn. Three rows of the project's own miss
-on the drawn array and stand in signoff/pending with their attempts: the kick on rep and the bit
-drivers' edge, which larger drivers meet but which make the 128-code sweep fall back at nearly every
-point, and the kick on vbp on the 127 -> 0 step, on which each bit's drivers break before they make
-(doc/design-notes.md).
+saturation. The crossings were not rerun with every leaf drawn. Two rows of the project's own miss
+on the drawn array and stand in signoff/pending with their attempts: the kick on rep, and the kick
+on vbp, which passes 1 mV by up to 7 % at tt and ff_hot (doc/design-notes.md).
 
-A bit driver that makes before it breaks on both edges, hc_driver, is designed (xschem/hc_driver.sch)
-and meets its bench on the schematic: a slower edge of 2.0 to 3.4 ns into the drawn b6 line, the
-make 0.14 to 0.72 ns ahead of the break, its lines crossing below the level at which a switch
-conducts (`signoff sim signoff/core.toml driver_block`). In a copy of the extracted array it brings
-vbp's kick on the 127 -> 0 step from 3.38 to 0.88 mV at ss_hot. It is not in the array: with it
-every point of the 128-code sweep falls back to gmin stepping and a linearity sample takes four
-times as long, more than CI's time allows on 2 cores (signoff/pending: driver_in_array).
+Each bit of the array is driven by hc_driver (xschem/hc_driver.sch, layout/hc_driver.tcl), which
+makes before it breaks on both edges: each line is a NOR of the bit (or its complement) and the
+other line, buffered by two inverters, so a line rises only after its partner has fallen. Seven of
+them stand in the array's driver row. On the extracted cell the slower edge into the drawn b6 line
+is 2.08 to 3.44 ns and the make leads the break by 0.086 to 0.657 ns; in the drawn array they took
+vbp's kick on the 127 -> 0 step from 3.38 to 1.01 mV at worst, and vbpc's from 128 to 15 mV
+(`signoff run signoff/core.toml`).
 
 The Verilog-A model (model/helm_current.va, compiled with OpenVAF) is
 

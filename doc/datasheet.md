@@ -25,7 +25,7 @@ supply of 3.0 to 3.6 V at -40 to 85 C.
 ```
  iref (10 uA out) ──► hc_bias ──vbp, vbpc──┬──────────────────────────┐
                         │  │               ▼                          ▼
- b6..b0 ──► hc_inv pairs ──► hc_array: 127 cascoded PMOS    replica: 64 units,
+ b6..b0 ──► hc_driver ───► hc_array: 127 cascoded PMOS    replica: 64 units,
                         │  │        units in binary groups,        always on
                         │  │        steered to X or to vss               │ 64 Iu
                         │  │               │ code x Iu                   ▼
@@ -61,9 +61,10 @@ supply of 3.0 to 3.6 V at -40 to 85 C.
 | Summing node level (the bench's mid-supply) | | vdd / 2 | | V |
 | Output voltage for 0.5 LSB compliance | see the electrical table | | | V |
 
-Gate overstress at 3.6 V: the kit rates the sg13_hv gate oxide for 3.3 V. The inverters, the
-steering switches of the array, the range switches of the mirrors and the reference switch of
-hc_bias take a rail-to-rail gate swing, so at 3.6 V they stand 0.3 V above that rating. Each of them
+Gate overstress at 3.6 V: the kit rates the sg13_hv gate oxide for 3.3 V. The bit drivers, the
+range inverter, the steering switches of the array, the range switches of the mirrors and the
+reference switch of hc_bias take a rail-to-rail gate swing, so at 3.6 V they stand 0.3 V above that
+rating. Each of them
 is drawn at or above L = 0.6 um (NMOS) and 0.5 um (PMOS) (the device list is in doc/review.md,
 DR-9). No lifetime figure at 3.6 V was simulated or measured here.
 
@@ -236,9 +237,10 @@ Output current at codes 0, 64 and 127 against the output voltage, at tt (run com
 
 Every leaf is drawn by a short Magic Tcl script (layout/, doc/layout.md): the array from the same
 placement table as its netlist, with every group's centroid at the centre and a ring of dummy
-units; the sink, the bias and both output mirrors common-centroid with dummies. Areas from run
-core: hc_array 21586 um2, hc_sink 13669 um2, hc_omirror_n 8722 um2, hc_bias 6073 um2, hc_omirror_p
-4576 um2, hc_amp 2020 um2, hc_inv 57 um2; about 56,700 um2 of leaves before the macro's wiring.
+units and a row of seven bit drivers (hc_driver); the sink, the bias and both output mirrors
+common-centroid with dummies. Areas from run core: hc_array 23689 um2 (its driver row 2,100 um2),
+hc_sink 13669 um2, hc_omirror_n 8722 um2, hc_bias 6073 um2, hc_omirror_p 4576 um2, hc_amp 2020
+um2, hc_inv 57 um2; about 58,800 um2 of leaves before the macro's wiring.
 
 ![hc_array](plots/hc_array_layout.png)
 
@@ -254,21 +256,17 @@ core: hc_array 21586 um2, hc_sink 13669 um2, hc_omirror_n 8722 um2, hc_bias 6073
 
 ## Open items
 
-- The 128-code sweep falls back to gmin stepping at a fifth or more of its points at tt and at
-  nearly every point at ss_cold, against the design's aim of 20 s a range (signoff/pending:
-  sweep_time; the cause and the attempts in doc/design-notes.md). This is a cost of simulation,
-  not a property of the circuit: every code's operating point is found, from a fresh start.
-- A bit driver that makes before it breaks on both edges (hc_driver) is designed and meets its
-  bench on the schematic, but the array keeps its inverter pairs, since with it every point of the
-  sweep falls back (signoff/pending: driver_in_array).
+- On a 0 -> 127 step the replica bus rep moves 2.66 to 2.96 mV for a few nanoseconds (2.57 to
+  2.84 mV on 127 -> 0), against the design's 1 mV, and the bias line vbp 0.91 to 1.07 mV (0.87 to
+  1.01 mV), just over 1 mV at tt and ff_hot (signoff/pending: core:spec:array_rep_kick,
+  core:spec:array_vbp_kick). The code current 500 ns after either step is within 0.021 LSB of its
+  final value.
 - At three crossings the smallest Vds - Vdsat is below the design's 0.1 V budget
   (signoff/pending: headroom_crossings). The crossings were not rerun on the drawn leaves.
-- On a 0 -> 127 step the replica bus rep moves 2.85 to 3.08 mV for a few nanoseconds, against the
-  design's 1 mV, and the bit drivers take 4.7 to 9.2 ns for an edge into a drawn steering line,
-  against 5 ns (signoff/pending: core:spec:array_rep_kick, core:spec:inv_edge). Larger drivers
-  meet both but make the 128-code sweep fall back at nearly every point (doc/design-notes.md).
-- On a 127 -> 0 step the bias line vbp moves 0.90 to 3.38 mV (worst ss_hot) for a few
-  nanoseconds, against the design's 1 mV, and rep 2.22 to 2.79 mV: on that edge each bit's
-  drivers break before they make (signoff/pending: core:spec:array_vbp_kick).
+- A DC sweep of the whole circuit falls back to gmin stepping at a fifth of its codes at tt and at
+  every code at ss_cold, so the linearity and model benches take their curves from a transient
+  staircase whose settled holds agree with the sweep within 2e-5 LSB; a sample still takes about
+  75 s a range against the design's aim of 20 s (signoff/pending: sweep_time). This is a cost of
+  simulation, not a property of the circuit.
 - Samples 148 and 209 of the 300-sample record were solved by other means and work; the cause of
   their failed sweeps was the bench's reference source, now mended (doc/design-notes.md).

@@ -43,11 +43,11 @@ core" come from the earlier runs with only hc_amp and both output mirrors drawn.
 | R5-5 | closed | The placement rows read the table: every centroid at the centre (0 pitch), and zero-code and endpoint INL under a 1 % gradient of 0 LSB in every direction (core, rows placement_*); the bench also checks that the extracted array holds the table's units and steering. An rc extraction of the array (`make array_ir`, tt) puts the b6 group's mean vdd 0.22 uV above the replica's, against 30 uV, and moves the zero-code output by 1.3e-4 LSB (doc/layout.md). |
 | R6-1 | closed | hc_cell is listed with its layout and takes the model bench, whose unit run holds it (`signoff/helm_current.toml`); the models check passes with the array and every leaf listed (CI section below). |
 | R6-3 | closed | hc_cell lost its x-bus load with its drawing and the generator writes no wire loads; LVS of hc_cell and hc_array matches (core). The estimates for the wires between cells (x, rep, vbp, vbpc, ibn, iba, dp, dn, iout) are in spice/helm_current.spice. |
-| R7-1 | open on rep | The coupling bench steps 0 -> 127 and 127 -> 0 in one transient and prints each bit pair's crossing level on both edges (helm/post_coupling.py). With the array's hc_inv pairs the lines cross at 0.24 to 0.74 V on the up step and 2.04 to 2.95 V on the down step, where every unit is cut off for a few ns (vbpc kick 53 to 128 mV). A copy run without the steering lines' 16 fF to rep brings rep's kick from 3.04 to 1.15 mV (up) and 2.53 to 0.98 mV (down) at tt, so most of rep's kick is that coupling, as the finding says; a copy run with hc_driver in the extracted array leaves rep at 2.6 to 3.0 mV (doc/design-notes.md, "The coupling bench in both directions" and "The bit drivers broke before they made"). Shielding rep's stubs belongs to the layout work still to come; array_rep_kick stays in signoff/pending. |
+| R7-1 | open on rep and vbp | The coupling bench steps 0 -> 127 and 127 -> 0 in one transient and prints each bit pair's crossing level on both edges (helm/post_coupling.py). With the first hc_inv pairs the lines crossed at 2.04 to 2.95 V on the down step, where every unit was cut off for a few ns (vbpc kick 53 to 128 mV). With hc_driver in the drawn array they cross at 0.3 to 1.9 V on both steps, vbpc kicks 9 to 15 mV, vbp 0.87 to 1.07 mV and rep 2.57 to 2.96 mV (`signoff run signoff/core.toml`; doc/design-notes.md, "The bit drivers in the array"). A copy run without the steering lines' 16 fF to rep brought rep's kick to about 1 mV at tt, so most of rep's kick is that coupling, as the finding says. Shielding rep's stubs and balancing each pair onto vbp belong to the layout work still to come; array_rep_kick and array_vbp_kick stay in signoff/pending. |
 | R7-2 | open | The timed 2-core clean-clone run is in the section below, with each bench's CPU time; ci_time stands in signoff/pending with its figures. |
-| R7-3 | shown | Four make-before-break drivers, each sized for 5 ns at ss_hot, fell back at every point of a low-range sweep at tt (128 of 128, against 25 with the hc_inv pairs) and at 125 to 128 points at ss_cold, and a linearity sample took 790 to 920 s against 184 s (doc/design-notes.md, "The bit drivers broke before they made"). The array keeps its hc_inv pairs; the chosen driver, hc_driver, stays a leaf with its bench on the schematic (signoff/pending: driver_in_array, inv_edge). |
+| R7-3 | shown, then answered by the staircase | Four make-before-break drivers, each sized for 5 ns at ss_hot, fell back at every point of a low-range DC sweep at tt (128 of 128, against 25 with the hc_inv pairs) and at 125 to 128 points at ss_cold (doc/design-notes.md, "The bit drivers broke before they made"). The whole-circuit curves now come from a transient staircase with no fallback ("A staircase in place of the DC sweep"), where hc_driver costs a linearity sample about a quarter more time (177 to 193 s against about 150 s at tt); hc_driver is drawn and stands in the array's driver row, and LVS matches (core). |
 | R7-4 | not yet | Belongs to the macro, which is not built yet. |
-| R7-5 | closed for hc_driver | Each NOR stack of hc_driver has a tie NMOS gated by the upper PMOS's input. With hc_driver in the extracted array, the low-range sweeps at tt and ss_cold (every code, so both static states of every driver) reached every point by dynamic gmin stepping alone: no source stepping, no true gmin stepping and no transient fallback in their logs (the candidates' runs of doc/design-notes.md). |
+| R7-5 | closed for hc_driver | Each NOR stack of hc_driver has a tie NMOS gated by the upper PMOS's input. With hc_driver in the extracted array, the low-range sweeps at tt and ss_cold (every code, so both static states of every driver) reached every point by dynamic gmin stepping alone: no source stepping, no true gmin stepping and no transient fallback in their logs (the candidates' runs of doc/design-notes.md). With the drawn drivers, every staircase's operating point at the four corners (the model bench) and in the linearity samples was reached with no transient fallback, which the benches refuse. |
 
 ## Devices with rail-to-rail gates (DR-9)
 
