@@ -40,7 +40,8 @@ CODES = measure.CODES
 ZERO = measure.ZERO_CODE
 LSB = {"low": 1e-6, "high": 5e-6}
 RANGES = ("low", "high")
-# the transistor sweep in chunks, each from a fresh operating point, run side by side
+# the sweeps (the model's, and the transistors' where the staircase fails) in chunks, each from a
+# fresh operating point, run side by side
 CHUNK = 32
 # no more chunks at once than the cores this process may use (signoff runs corners side by side)
 JOBS = int(os.environ.get("HELM_MODEL_JOBS", str(min(4, len(os.sched_getaffinity(0))))))
