@@ -397,14 +397,25 @@ def sweep_job(folder, title, body, rng, first, last, klu, log):
     return np.array([found[code] for code in range(first, last + 1)])
 
 
-def staircase_curves(folder, title, log):
-    """Both ranges of the whole transistor circuit from one transient staircase (helm/staircase.py).
+def staircase_curves(folder, title, log, jobs=1):
+    """Both ranges of the whole transistor circuit from transient staircases (helm/staircase.py).
 
-    None where the staircase failed or a hold did not settle, with the reason logged; the bench
-    then sweeps.
+    With one job, one staircase holds both ranges; with more, each range has its own, side by side
+    (one more operating point, and the wall time of one range). None where a staircase failed or
+    a hold did not settle, with the reason logged; the bench then sweeps.
     """
+    environment = ROOT / "benches/environment.inc"
     try:
-        found = staircase.run(folder, title, header(klu=True), TRANSISTORS, ROOT / "benches/environment.inc", (0, 1))
+        if jobs < 2:
+            found = staircase.run(folder, title, header(klu=True), TRANSISTORS, environment, (0, 1))
+        else:
+            with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+                tasks = [pool.submit(staircase.run, folder / name, f"{title}, {name} range", header(klu=True),
+                                     TRANSISTORS, environment, (level,))
+                         for level, name in enumerate(RANGES)]
+                found = {}
+                for task in tasks:
+                    found.update(task.result())
     except staircase.StaircaseError as error:
         log(f"{title}: {error}; both ranges are swept instead")
         return None
@@ -509,12 +520,12 @@ def main():
         log(f"parameters written to {folder / 'params.txt'}")
         model = sweeps(folder / "model", "model sweep", model_body(params), klu=False, jobs=1, log=log)
         log("model swept over 128 codes in both ranges (model/*/run.log)")
-        circuit = staircase_curves(folder / "transistors", "transistor staircase", log)
+        circuit = staircase_curves(folder / "transistors", "transistor staircase", log, jobs=JOBS)
         if circuit is None:
             circuit = sweeps(folder / "transistor_sweeps", "transistor sweep", TRANSISTORS, klu=True, jobs=JOBS, log=log)
             log("whole transistor circuit swept over 128 codes in both ranges (transistor_sweeps/*/run.log)")
         else:
-            log("whole transistor circuit at 128 codes in both ranges from the staircase (transistors/run.log)")
+            log("whole transistor circuit at 128 codes in both ranges from the staircase (transistors/)")
         worst = {}
         with open(folder / "model_curves.csv", "w") as out:
             out.write(f"# model bench at corner {corner}: output current into iout, transistors and model\n")

@@ -193,3 +193,39 @@ def test_run_refuses_a_failed_ngspice_and_a_transient_operating_point(tmp_path, 
     monkeypatch.setattr(subprocess, "call", fallback)
     with pytest.raises(StaircaseError, match="transient operating point"):
         staircase.run(tmp_path / "b", "t", "* head", "* body", "env.inc", (0,))
+
+
+def test_model_bench_runs_each_range_alone_with_two_jobs(tmp_path, monkeypatch):
+    from helm import model_bench
+    calls = []
+
+    def fake_run(folder, title, head, body, environment, ranges):
+        calls.append((folder.name, ranges))
+        return {level: np.full(128, (level + 1) * 1e-6) for level in ranges}
+
+    monkeypatch.setattr(staircase, "run", fake_run)
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    curves = model_bench.staircase_curves(tmp_path / "t", "t", lambda text: None, jobs=2)
+    assert sorted(calls) == [("high", (1,)), ("low", (0,))]
+    assert np.all(curves["low"] == 1e-6) and np.all(curves["high"] == 2e-6)
+    calls.clear()
+    curves = model_bench.staircase_curves(tmp_path / "t", "t", lambda text: None, jobs=1)
+    assert calls == [("t", (0, 1))]
+    assert np.all(curves["low"] == 1e-6) and np.all(curves["high"] == 2e-6)
+
+
+def test_model_bench_sweeps_where_a_range_fails(tmp_path, monkeypatch):
+    from helm import model_bench
+
+    def fake_run(folder, title, head, body, environment, ranges):
+        if ranges == (1,):
+            raise StaircaseError("not settled at the end of 1 holds: range 1 code 3")
+        return {0: np.zeros(128)}
+
+    monkeypatch.setattr(staircase, "run", fake_run)
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    said = []
+    assert model_bench.staircase_curves(tmp_path / "t", "t", said.append, jobs=2) is None
+    assert len(said) == 1 and "range 1 code 3" in said[0] and "swept instead" in said[0]
