@@ -85,7 +85,7 @@ def staircase_deck(title, head, body, environment, schedule, hold=HOLD, edge=EDG
         body,
         f".include {environment}",
         "* code and range pins: each change a 2 ns edge at the start of its hold",
-        *[pwl_source(pin, pin_levels_of) for pin, pin_levels_of in levels.items()],
+        *[pwl_source(pin, pin_levels_of, hold, edge) for pin, pin_levels_of in levels.items()],
         "* the truncation error no longer limits the step, so it doubles after each edge up to tmax",
         ".options trtol=1e4",
         ".control",

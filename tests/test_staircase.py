@@ -229,3 +229,10 @@ def test_model_bench_sweeps_where_a_range_fails(tmp_path, monkeypatch):
     said = []
     assert model_bench.staircase_curves(tmp_path / "t", "t", said.append, jobs=2) is None
     assert len(said) == 1 and "range 1 code 3" in said[0] and "swept instead" in said[0]
+
+
+def test_deck_steps_the_pins_at_its_own_hold():
+    schedule = staircase.schedule_for((0,))
+    deck = staircase.staircase_deck("t", "* head", "* body", "env.inc", schedule, hold=2e-6, edge=1e-9)
+    assert "2.000000000e-06 {0*vdd} 2.001000000e-06 {1*vdd}" in deck
+    assert f"tran {2e-7:.6e} {128 * 2e-6:.9e} 0" in deck
