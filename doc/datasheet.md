@@ -66,7 +66,10 @@ range inverter, the steering switches of the array, the range switches of the mi
 reference switch of hc_bias take a rail-to-rail gate swing, so at 3.6 V they stand 0.3 V above that
 rating. Each of them
 is drawn at or above L = 0.6 um (NMOS) and 0.5 um (PMOS) (the device list is in doc/review.md,
-DR-9). No lifetime figure at 3.6 V was simulated or measured here.
+DR-9). On each code step the array's steering lines also dip 0.68 to 0.92 V below ground for about
+a nanosecond, pushed by their partner lines (doc/design-notes.md, "The bit drivers in the array"),
+so a switch's gate then stands that much further from its n-well. No lifetime figure at 3.6 V was
+simulated or measured here.
 
 The figures below were taken in the benches' common environment (benches/environment.inc): the
 reference is a 10 uA sink with 50 Mohm and 1 pF across it, so the pin gives 10.05 uA (the sink gives

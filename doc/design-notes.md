@@ -710,3 +710,16 @@ signoff/helm_current.toml linearity --corner tt --samples 2`, three cores shared
 whole-circuit rows at tt gave the figures they had (`signoff sim signoff/helm_current.toml transfer
 settle power amp_ri model --corner tt`): output error 0.560 %, settling 256 and 392 ns, 1.692 mW,
 1706 ohm and the model within 0.0091 LSB.
+
+The coupling bench's waveforms at tt (build/signoff/core/spec/array_coupling/tt/coupling_wave.txt)
+show why the lines cross higher in the array than on the driver's bench. Half of a steering line's
+wiring capacitance is to its own partner, which runs beside it in every row: of b6_on's 1091 fF,
+513 fF is to b6_off and 331 fF to b5_off, and 81 fF to the supplies (the array's extraction). The
+driver's bench loads each line with 1.1 pF to ground. In the array the falling line pushes its
+partner below ground until the partner's driver NMOS junction clamps it (-0.68 to -0.92 V over the
+four corners), and the partner, rising, pulls the falling line back up by 0.4 to 1.1 V for about a
+nanosecond after it has passed the conduction level. The first hc_inv pairs showed the same
+coupling, worse: -0.92 to -1.00 V below ground and up to 0.86 V above vdd, where hc_driver's lines
+stay within 0.03 V of vdd. A shield between the two lines of a pair, or wider spacing, would take
+most of this coupling away; it belongs with rep's shields to the array's layout work (R7-1,
+signoff/pending: core:spec:array_vbp_kick).
