@@ -41,23 +41,20 @@ and the two mirrors extracted, "schematic" the whole circuit from the schematics
 
 The runs are:
 
-- signoff: `.ci/run` on a clean clone of the commit that drew every leaf, whose
-  `signoff run signoff/helm_current.toml` runs every row at tt, ss_cold, ss_hot and ff_hot and the
-  30 mismatch samples at tt, with every leaf extracted ("extracted leaves").
+- signoff: `.ci/run` held to two cores (`taskset -c 0,1`) on a clean clone of e68d3ab, the commit
+  that put hc_driver in the array, whose `signoff run signoff/helm_current.toml` runs every row at
+  tt, ss_cold, ss_hot and ff_hot and the 30 mismatch samples at tt, with every leaf extracted
+  ("extracted leaves"); its time is in doc/review.md, "CI time on 2 cores".
 - signoff, drawn core: the same on the commit that added the drawn core, with only hc_amp and the
   two output mirrors extracted ("extracted core").
-- core: `signoff run signoff/core.toml` in the same CI run, each drawn leaf alone, extracted.
+- core: `signoff run signoff/core.toml` in the same CI run, each drawn leaf alone, extracted; the
+  coupling bench in it steps both ways.
 - oppoints: `signoff sim signoff/helm_current.toml oppoints --schematic` at the four corners
   (the commit that added the drawn core).
 - crossings: `make crossings`, recorded in doc/crossings.md (extracted core; not rerun since).
 - mismatch300: `make mismatch300`, before the leaves were drawn (extracted core).
-- coupling: `signoff sim signoff/core.toml array_coupling --corner C` at the four corners, since the
-  bench steps both ways (doc/design-notes.md, "The coupling bench in both directions").
-- signoff, 2 cores: `.ci/run` held to two cores on a clean clone of 5f7cc66 (doc/review.md, "CI time
-  on 2 cores"). Its core.toml rows and every bench of helm_current.toml's spec check gave the figures below
-  again within 0.01 LSB (worst DNL 0.115 LSB, worst INL 0.108 LSB, zero-code -0.46 to +0.41 and
-  -0.41 to +0.39 LSB; transfer, settle, power, amp_ri and the model's agreement as before); its two
-  faults had not finished when this page was written.
+- signoff, 2 cores, earlier: the same held to two cores on 5f7cc66 (the DC sweeps) and 30b01aa (the
+  staircase with the first hc_inv pairs), for CI's time only (doc/review.md).
 
 | Figure | Value | Source | Run | Limit |
 |---|---|---|---|---|
@@ -66,13 +63,13 @@ The runs are:
 | Range ratio, high over low span | 4.9991 to 4.9993 | extracted leaves | signoff | 4.85 to 5.15 |
 | Halves agreement, low range | -0.082 to -0.069 % | extracted leaves | signoff | +-1 % |
 | Halves agreement, high range | -0.079 to -0.063 % | extracted leaves | signoff | +-1 % |
-| Settling, 0 -> 127, high range, to 0.5 LSB | 239 to 303 ns (worst ss_hot) | extracted leaves | signoff | 500 ns |
-| Settling, 127 -> 0 (stretch row of the project) | 387 to 448 ns (worst ss_hot) | extracted leaves | signoff | 500 ns |
+| Settling, 0 -> 127, high range, to 0.5 LSB | 238 to 302 ns (worst ss_hot) | extracted leaves | signoff | 500 ns |
+| Settling, 127 -> 0 (stretch row of the project) | 387 to 450 ns (worst ss_hot) | extracted leaves | signoff | 500 ns |
 | Power, tt, 3.3 V, 27 C, code 64, high range | 1.69 mW | extracted leaves | signoff | 2.6 mW |
 | Amplifier input resistance at X, code 64, tt | 1706 ohm in both ranges | extracted leaves | signoff | 2000 ohm |
-| Zero-code output, mean -/+ 3 sigma, low range | -0.46 to +0.41 LSB | extracted leaves | signoff | +-1 LSB (stretch +-0.5) |
-| Zero-code output, mean -/+ 3 sigma, high range | -0.42 to +0.39 LSB | extracted leaves | signoff | +-1 LSB (stretch +-0.5) |
-| Worst DNL, 30 samples, low and high range | 0.115 and 0.115 LSB | extracted leaves | signoff | 0.5 LSB |
+| Zero-code output, mean -/+ 3 sigma, low range | -0.46 to +0.44 LSB | extracted leaves | signoff | +-1 LSB (stretch +-0.5) |
+| Zero-code output, mean -/+ 3 sigma, high range | -0.35 to +0.34 LSB | extracted leaves | signoff | +-1 LSB (stretch +-0.5) |
+| Worst DNL, 30 samples, low and high range | 0.113 and 0.113 LSB | extracted leaves | signoff | 0.5 LSB |
 | Worst endpoint INL, low range, 30 samples | 0.108 LSB | extracted leaves | signoff | 1 LSB (stretch 0.5) |
 | Zero-code output, low range, mean -/+ 3 sigma | -0.42 to +0.43 LSB | extracted core | signoff, drawn core | +-1 LSB |
 | Worst DNL and INL (low), 299 of 300 samples | 0.205 and 0.137 LSB (samples 148 and 209 were solved later, doc/design-notes.md) | extracted core | mismatch300 | 0.5 and 1 LSB |

@@ -14,8 +14,8 @@ supply of 3.0 to 3.6 V at -40 to 85 C.
 - 7-bit code, zero at code 64, both polarities from one output pin
 - 1 uA or 5 uA LSB, range ratio 5.000 +- 0.001 over the corners
 - DNL 0.11 LSB and endpoint INL 0.11 LSB at worst over 30 mismatch samples (0.21 and 0.14 LSB
-  over 299)
-- settles to 0.5 LSB within 303 ns (0 -> 127) and 448 ns (127 -> 0) at the worst corner, high range
+  over 299 before the drivers changed)
+- settles to 0.5 LSB within 302 ns (0 -> 127) and 450 ns (127 -> 0) at the worst corner, high range
   (run spec; Electrical characteristics below)
 - 1.69 mW at 3.3 V, 27 C
 - a Verilog-A model (model/helm_current.va) within 0.01 LSB of the transistors at every corner
@@ -82,7 +82,7 @@ each code and range pin is driven through 1 kohm; iout feeds the summing node, a
 
 | Run | Command | What ran |
 |---|---|---|
-| spec | `.ci/run` on a clean clone of the commit that drew every leaf (whole `signoff run signoff/helm_current.toml`) | the whole circuit at tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), and 30 mismatch samples at tt, with every leaf extracted from its layout (capacitance only) ("extracted leaves"). Figures marked "extracted core" come from the same run on commit d832fa9, with only hc_amp and both mirrors extracted |
+| spec | `.ci/run` held to two cores on a clean clone of e68d3ab, the commit that put hc_driver in the array (whole `signoff run signoff/helm_current.toml`) | the whole circuit at tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), and 30 mismatch samples at tt, with every leaf extracted from its layout (capacitance only) ("extracted leaves"). Figures marked "extracted core" come from the same run on commit d832fa9, with only hc_amp and both mirrors extracted |
 | model | the model bench inside spec (helm/model_bench.py), and so inside the same CI run | block runs for the parameters (their leaves extracted), then the Verilog-A model and the extracted leaves over 128 codes in both ranges at the four corners |
 | core | `signoff run signoff/core.toml` in the same CI run | each drawn leaf alone, extracted, at the four corners |
 | compliance | `make compliance JOBS=3`, before the leaves were drawn | the extracted core at the four corners, output node and supply swept |
@@ -104,17 +104,17 @@ says so. LSB is 1 uA (low range) or 5 uA (high range); span is 127 LSB.
 | Halves agreement, low range | positive over negative half endpoint gain, less one | -0.082 | -0.079 | -0.069 % | +-1 % | spec, transfer, extracted leaves |
 | Halves agreement, high range | same | -0.079 | -0.075 | -0.063 % | +-1 % | spec, transfer, extracted leaves |
 | Zero-code output, nominal | code 64, both ranges, no mismatch | -0.025 | +0.001 | +0.002 LSB | | spec, transfer, extracted leaves |
-| Zero-code output, low range | code 64, mean -/+ 3 sigma of 30 samples, tt | -0.462 | | +0.406 LSB | +-1 LSB (stretch +-0.5) | spec, linearity, extracted leaves |
-| Zero-code output, high range | same | -0.415 | | +0.386 LSB | +-1 LSB (stretch +-0.5) | spec, linearity, extracted leaves |
+| Zero-code output, low range | code 64, mean -/+ 3 sigma of 30 samples, tt | -0.458 | | +0.440 LSB | +-1 LSB (stretch +-0.5) | spec, linearity, extracted leaves |
+| Zero-code output, high range | same | -0.350 | | +0.340 LSB | +-1 LSB (stretch +-0.5) | spec, linearity, extracted leaves |
 | Zero-code output, low range, 300 samples | code 64, tt; mean 0.019, sigma 0.158 LSB | -0.455 (mean - 3 sigma) | | +0.493 (mean + 3 sigma) LSB | (stretch +-0.5) | mismatch300, extracted core |
 | Zero-code output, high range, 300 samples | code 64, tt; mean 0.011, sigma 0.132 LSB | -0.384 | | +0.405 LSB | (stretch +-0.5) | mismatch300, extracted core |
 | DNL, worst of all codes, 299 samples | each range, tt | 0.011 | 0.063 (mean) | 0.205 LSB | 0.5 LSB | mismatch300, extracted core |
 | Endpoint INL, worst of all codes, 299 samples | low range, tt | 0.027 | 0.067 (mean) | 0.137 LSB | 1 LSB (stretch 0.5) | mismatch300, extracted core |
-| DNL, worst of all codes | 30 samples at tt, each range | 0.019 | 0.055 (median) | 0.115 LSB | 0.5 LSB | spec, linearity, extracted leaves |
-| Endpoint INL, worst of all codes, low range | 30 samples at tt | 0.039 | 0.061 (median) | 0.108 LSB | 1 LSB (stretch 0.5) | spec, linearity, extracted leaves |
-| Endpoint INL, high range | 30 samples at tt | | | 0.098 LSB | | spec, linearity, extracted leaves |
-| Settling, 0 -> 127 | high range, to 0.5 LSB | 239 | 257 | 303 ns | 500 ns | spec, settle, extracted leaves |
-| Settling, 127 -> 0 | high range, to 0.5 LSB | 387 | 392 | 448 ns | 500 ns (the project's own stretch row) | spec, settle, extracted leaves |
+| DNL, worst of all codes | 30 samples at tt, each range | 0.028 | 0.062 (median) | 0.113 LSB | 0.5 LSB | spec, linearity, extracted leaves |
+| Endpoint INL, worst of all codes, low range | 30 samples at tt | 0.033 | 0.066 (median) | 0.108 LSB | 1 LSB (stretch 0.5) | spec, linearity, extracted leaves |
+| Endpoint INL, high range | 30 samples at tt | | | 0.110 LSB | | spec, linearity, extracted leaves |
+| Settling, 0 -> 127 | high range, to 0.5 LSB | 238 | 256 | 302 ns | 500 ns | spec, settle, extracted leaves |
+| Settling, 127 -> 0 | high range, to 0.5 LSB | 387 | 392 | 450 ns | 500 ns (the project's own stretch row) | spec, settle, extracted leaves |
 | Supply power | code 64, high range, tt, 3.3 V, 27 C | | 1.69 | | 2.6 mW | spec, power, extracted leaves |
 | Amplifier input resistance at X | code 64, tt, both ranges | | 1706 | | 2000 ohm | spec, amp_ri, extracted leaves |
 | Output coefficient, code 0 | slope of I_out against V(iout) at vmid +- 0.1 V, both ranges | 0.213 | 0.229 | 0.243 % of span / V | | compliance, extracted core |

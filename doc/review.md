@@ -96,45 +96,42 @@ CI's 120-minute limit: the CI time stands in signoff/pending.
 
 ## CI time on 2 cores
 
-`.ci/run` on a clean clone of commit 5f7cc66, with the steering folder beside it, an empty HOME
-and CI=true, held to two cores as the documented machine runs it (`taskset -c 0,1 bash .ci/run`,
-under `/usr/bin/time -v`). Bench times come from the run folders' file times: wall is the first
-start to the last end, and the sum adds each run's own span, which is its CPU time for a deck (one
-ngspice thread) and about half of it for the model bench (two sweeps at once inside it).
+`.ci/run` on a clean clone, with the steering folder beside it, an empty HOME and CI=true, held to
+two cores as the documented machine runs it (`taskset -c 0,1 bash .ci/run`, under `/usr/bin/time
+-v`), on three commits: 5f7cc66 (the DC sweeps, hc_inv pairs in the array), 30b01aa (the transient
+staircase, hc_inv pairs) and e68d3ab (the staircase, hc_driver in the array, the model bench's
+ranges side by side). Bench times come from the run folders' file times: wall is the first start
+to the last end, and the sum adds each run's own span, which is its CPU time for a deck (one
+ngspice thread) and about half of it for the model bench (two simulations at once inside it).
 
-| Configuration | Bench | Runs | Wall (s) | Sum of runs (s) |
-|---|---|---|---|---|
-| core | array_coupling (both steps) | 4 | 47 | 91 |
-| core | array_block | 4 | 30 | 56 |
-| core | amp_block | 4 | 14 | 27 |
-| core | driver_block (schematic) | 4 | 11 | 21 |
-| core | the other six block benches and placement | 24 | under 3 each | about 14 |
-| helm_current | transfer | 4 | 77 | 147 |
-| helm_current | linearity (30 samples, tt) | 30 | 4966 | 9747 |
-| helm_current | settle | 4 | 307 | 409 |
-| helm_current | power | 1 | 25 | 25 |
-| helm_current | amp_ri | 1 | 12 | 12 |
-| helm_current | model (two sweeps at once in each run) | 4 | 1135 | 2255 |
+| Configuration | Bench | Runs | 5f7cc66 wall / sum (s) | 30b01aa wall / sum (s) | e68d3ab wall / sum (s) |
+|---|---|---|---|---|---|
+| core | array_coupling (both steps) | 4 | 47 / 91 | 38 / 75 | 65 / 122 |
+| core | array_block | 4 | 30 / 56 | 25 / 47 | 41 / 73 |
+| core | amp_block | 4 | 14 / 27 | 13 / 26 | 16 / 24 |
+| core | driver_block | 4 | 11 / 21 (schematic) | 9 / 19 (schematic) | 12 / 24 (extracted) |
+| helm_current | transfer | 4 | 77 / 147 | 77 / 144 | 92 / 171 |
+| helm_current | linearity (30 samples, tt) | 30 | 4966 / 9747 | 2090 / 4163 | 3171 / 6256 |
+| helm_current | settle | 4 | 307 / 409 | 234 / 451 | 433 / 649 |
+| helm_current | power | 1 | 25 / 25 | 22 / 22 | 34 / 34 |
+| helm_current | amp_ri | 1 | 12 / 12 | 12 / 12 | 12 / 12 |
+| helm_current | model | 4 | 1135 / 2255 | 282 / 558 | 472 / 808 |
+| helm_current | spec check, all of the above | | 6367 (47920cf) | 2689 | 3994 |
+| helm_current | faults (both, side by side) | 2 | about 1,370 (47920cf) | 608 | 460 |
+| whole run | `.ci/run` | | about 130 min (projected) | 57.5 min (6228 s of CPU) | 77.7 min (9112 s of CPU) |
 
-The build, pytest (254 tests, 50 s), the own rule check and core.toml together took about 3
-minutes: DRC, LVS and extraction of eight cells about 1 minute, core's rows 108 s, and core ended
-SIGNOFF OPEN on its pending rows as before. helm_current.toml's transfer bench took 77 s and the
-30 linearity samples 4966 s of wall time, 9747 s summed (325 s a sample, two at a time). Four samples held a point that KLU
-reached only by the transient fallback (sample 11 at code 46 of the low range, 15 at code 44 of
-the high, 16 at codes 10 and 30, 17 at code 116); each such code was solved alone with Sparse and
-the sweep went on from the next code, where the run of 0f6614c had swept the whole range again.
-
-Settle, power and amp_ri took 307, 25 and 12 s and gave the figures of the run before (settle 239
-to 303 ns, 1.69 mW, 1706 ohm), and the model bench 1135 s (model_agreement 0.0088 to 0.0094 LSB, as
-before). The spec check of helm_current.toml thus ended at 108 minutes into the run. The two faults
-were still running when this page was written (08:20 UTC, the session's end), so the run's total is
-a projection with their time in the 2-core run of 47920cf, about 1,370 s (crossed_steering_lines
-reruns transfer, replica_one_short the model bench at every corner). That gives about 130 minutes on two cores,
-against the plan's 65 and CI's limit of 120: this CI would not land on a 2-core machine. The
-linearity bench is 60 % of it, and its cost is the sweep's gmin stepping, at 28 to 34 points a range (the first included) in
-every sample (signoff/pending: sweep_time, ci_time). The first 2-core run of this work, with the
-sweep's iteration limits at itl1 = 300 and itl2 = 12, took about 100 s a sample and would have
-come to about 95 minutes, but it crawled at one point of the model bench at ss_hot and was stopped
-(doc/design-notes.md, "Iteration limits of the sweep crawled at ss_hot"). It was not run on 8 cores; the
-last 8-core run (0f6614c) took 49.5 minutes.
+The staircase took the linearity bench from 325 to 139 s a sample and the model bench from 2255 to
+558 s summed, so the run of 30b01aa ended green in 57.5 minutes, within the plan's 65. With
+hc_driver in the array every whole-circuit transient costs more: a linearity sample 208 s against
+139 s, the settle bench 649 s against 451 s. The staircase's timepoints are as many as before
+(5,499 against 5,456 in sample 5), but each takes more Newton iterations: a copy of the staircase
+over codes 14 to 34 took 1768 transient iterations with hc_driver against 1420 with the hc_inv
+pairs, and the circuit has 140 more devices. The model bench runs each range's staircase on its
+own core (e68d3ab), which took the replica fault from 606 to 458 s when it ran alone; in the spec
+check, with two corners at once, it gains nothing. The run of e68d3ab ended green (helm_current
+SIGNOFF PASS, both faults failing their rows: function_tt at 199 % and model_agreement at 1.012 to
+1.016 LSB) in 77.7 minutes, over the plan's 65 and within CI's 120 on a 2-core machine, which
+leaves 42 minutes for the modes' 20 and the macro's 12 (signoff/pending: ci_time). The build, pytest (270 tests, 58
+s), the own rule check and core.toml took 3.6 minutes, core ending SIGNOFF OPEN on its two kick
+rows.
 
