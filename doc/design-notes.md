@@ -723,3 +723,22 @@ coupling, worse: -0.92 to -1.00 V below ground and up to 0.86 V above vdd, where
 stay within 0.03 V of vdd. A shield between the two lines of a pair, or wider spacing, would take
 most of this coupling away; it belongs with rep's shields to the array's layout work (R7-1,
 signoff/pending: core:spec:array_vbp_kick).
+
+## What the drivers cost CI, and what was tried against it
+
+The 2-core CI run went from 57.5 minutes (30b01aa, the staircase with the hc_inv pairs) to 77.7
+minutes (e68d3ab, hc_driver in the array), against the plan's 65 (doc/review.md, "CI time on 2
+cores"). The staircase takes as many timepoints as before (5,499 against 5,456 in linearity sample
+5) but more Newton iterations at each: a copy over codes 14 to 34 at tt took 1768 transient
+iterations with hc_driver against 1420, and 679 against 487 for its operating point, where each
+NOR's feedback from the other line has to settle within the step; the array also holds 140 more
+devices. Three changes were tried against it:
+
+| Change | Measured | Taken |
+|---|---|---|
+| each range's staircase on its own core in the model bench | the replica fault from 606 to 458 s when it runs alone; nothing in the spec check, where two corners already run at once | yes (e68d3ab) |
+| holds of 6 us with tmax 2 us, and 8 us with tmax 3 us (whole staircase, both ranges, tt) | 5,307 and 5,435 points against 5,455; with 6 us five holds of the high range were still moving by 1.0e-3 to 2.0e-3 LSB at their end, which the bench refuses | no |
+| edges of 10 and 20 ns in place of 2 ns (codes 14 to 34) | 394 and 374 points against 441, 7 % fewer iterations at tt; a 50 ns edge had stopped with "timestep too small" at ss_cold | no: too little for the risk of a step that has to cross a whole bit flip |
+
+So the 65 minutes are not met with the make-before-break driver in the array (signoff/pending:
+ci_time), while the run stays within CI's 120 minutes with 42 to spare for the modes and the macro.
