@@ -3,7 +3,7 @@
 The pins step from code to code with the bench's 2 ns edges and each code is held for HOLD. With
 the truncation-error limit out of the way (trtol), the time step doubles after each edge up to
 TMAX, so the last points of a hold are implicit steps far longer than any time constant of the
-circuit, and the value at its end is the DC solution (within 1e-5 LSB of the DC sweep, measured in
+circuit, and the value at its end is the DC solution (within 2.1e-5 LSB of the DC sweep, measured in
 doc/design-notes.md, "A staircase in place of the DC sweep"). A DC sweep gets there from the last
 code by Newton steps that the kit's PSP103 does not limit, and falls back to gmin stepping from
 zero at a fifth of the codes at tt and at every code at ss_cold; the transient's short steps at
