@@ -225,18 +225,16 @@ The placement bench (helm/placement.py) computes its figures from the table, and
 the extracted array holds the table's units: as many in each group, and each code group's switches
 to x on the line that the table names. A table that the drawing does not follow fails the bench.
 
-Figures of `signoff run signoff/core.toml` on the commit that drew every leaf, over the four
-corners: sink_ratio +0.003 to +0.009 %; bias_ibn, bias_iba and bias_unit +0.39 to +0.55 % (all of
-it the current that the reference's 50 Mohm takes; the three outputs agree within 0.002 %);
-array_step -4e-5 % at worst; the placement rows 0; array_vbp_kick 0.88 to 0.97 mV. Two rows miss
-and stand in signoff/pending (doc/design-notes.md): inv_edge at 4.7 to 9.2 ns and array_rep_kick at
-2.85 to 3.08 mV. The coupling bench also prints vbpc's kick, 10.5 to 13.4 mV, and the code current
-500 ns after the step, within 0.022 LSB of its DC value at code 127.
-The coupling bench now steps back 127 -> 0 as well, and its rows read the worse step. On that step
-(`signoff sim signoff/core.toml array_coupling` at the four corners) vbp moves 0.90 to 3.38 mV,
-so array_vbp_kick misses at ss_hot and ss_cold and stands in signoff/pending too, vbpc 53 to
-128 mV and rep 2.22 to 2.79 mV; each bit's drivers break before they make on that edge
-(doc/design-notes.md, "The coupling bench in both directions").
+Figures of `signoff run signoff/core.toml` in the 2-core CI run of e68d3ab (hc_driver in the
+array), over the four corners: sink_ratio +0.003 to +0.009 %; bias_ibn, bias_iba and bias_unit
++0.39 to +0.55 % (all of it the current that the reference's 50 Mohm takes; the three outputs agree
+within 0.002 %); array_step -4e-5 % at worst; the placement rows 0; inv_edge 2.08 to 3.44 ns and
+driver_mbb 0.086 to 0.657 ns on the extracted hc_driver. The coupling bench steps 0 -> 127 and
+127 -> 0, and its rows read the worse step: vbp moves 0.91 to 1.07 mV, so array_vbp_kick misses at
+tt and ff_hot, and rep 2.66 to 2.96 mV; both stand in signoff/pending (doc/design-notes.md, "The
+bit drivers in the array"). The bench also prints vbpc's kick, 9 to 15 mV (53 to 128 mV on the
+127 -> 0 step with the first hc_inv pairs, which broke before they made), and the code current 500
+ns after the step, within 0.019 to 0.021 LSB of its DC value.
 
 The eps rows alone cannot hold the NMOS trim at every corner: eps_n of the drawn mirror runs from
 0.10 % (ss_hot) to 0.33 % (ff_hot), more than the 0.2 % that the trim is worth, so a lost trim lands
