@@ -118,7 +118,7 @@ output mirrors), then runs the model and the whole transistor circuit over the 1
 ranges and compares them; its log names the block run behind each parameter. The transistor
 curves of the model and linearity benches come from a transient staircase (helm/staircase.py):
 each code is held for 10 us behind the bench's 2 ns pin edges, and the end of each hold, judged
-settled, is the DC solution at that code within 2e-5 LSB of a DC sweep. A DC sweep of this circuit
+settled, is the DC solution at that code within 2.1e-5 LSB of a DC sweep. A DC sweep of this circuit
 restarts from zero at a fifth of its codes at tt and at every code at ss_cold, because the kit's
 device model does not limit Newton's steps across a bit flip; the staircase's short steps at each
 edge follow the flip instead (doc/design-notes.md, "A staircase in place of the DC sweep"). Where
