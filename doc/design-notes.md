@@ -709,7 +709,10 @@ signoff/helm_current.toml linearity --corner tt --samples 2`, three cores shared
 66 s a sample on the schematic (the same with `--schematic`, on copies of the two arrays). The
 whole-circuit rows at tt gave the figures they had (`signoff sim signoff/helm_current.toml transfer
 settle power amp_ri model --corner tt`): output error 0.560 %, settling 256 and 392 ns, 1.692 mW,
-1706 ohm and the model within 0.0091 LSB.
+1706 ohm and the model within 0.0091 LSB. In the 2-core CI run of e68d3ab one linearity sample of
+30 (sample 29) reached its first operating point only by source stepping, after dynamic and true
+gmin stepping had failed; with the hc_inv pairs (30b01aa) no sample needed it. The staircase runs
+on from that point, and no operating point anywhere fell to ngspice's transient fallback.
 
 The coupling bench's waveforms at tt (build/signoff/core/spec/array_coupling/tt/coupling_wave.txt)
 show why the lines cross higher in the array than on the driver's bench. Half of a steering line's

@@ -47,7 +47,7 @@ core" come from the earlier runs with only hc_amp and both output mirrors drawn.
 | R7-2 | open | The timed 2-core clean-clone run is in the section below, with each bench's CPU time; ci_time stands in signoff/pending with its figures. |
 | R7-3 | shown, then answered by the staircase | Four make-before-break drivers, each sized for 5 ns at ss_hot, fell back at every point of a low-range DC sweep at tt (128 of 128, against 25 with the hc_inv pairs) and at 125 to 128 points at ss_cold (doc/design-notes.md, "The bit drivers broke before they made"). The whole-circuit curves now come from a transient staircase with no fallback ("A staircase in place of the DC sweep"), where hc_driver costs a linearity sample about a quarter more time (177 to 193 s against about 150 s at tt); hc_driver is drawn and stands in the array's driver row, and LVS matches (core). |
 | R7-4 | not yet | Belongs to the macro, which is not built yet. |
-| R7-5 | closed for hc_driver | Each NOR stack of hc_driver has a tie NMOS gated by the upper PMOS's input. With hc_driver in the extracted array, the low-range sweeps at tt and ss_cold (every code, so both static states of every driver) reached every point by dynamic gmin stepping alone: no source stepping, no true gmin stepping and no transient fallback in their logs (the candidates' runs of doc/design-notes.md). With the drawn drivers, every staircase's operating point at the four corners (the model bench) and in the linearity samples was reached with no transient fallback, which the benches refuse. |
+| R7-5 | closed for hc_driver | Each NOR stack of hc_driver has a tie NMOS gated by the upper PMOS's input. With hc_driver in the extracted array, the low-range sweeps at tt and ss_cold (every code, so both static states of every driver) reached every point by dynamic gmin stepping alone: no source stepping, no true gmin stepping and no transient fallback in their logs (the candidates' runs of doc/design-notes.md). With the drawn drivers, every staircase's first operating point at the four corners (the model bench) and in the 30 linearity samples was reached with no transient fallback, which the benches refuse, in the 2-core run of e68d3ab; but in one sample (29) dynamic and true gmin stepping failed and source stepping found it, which no sample needed with the hc_inv pairs (30b01aa). The cross-coupled NOR gates make the first solve harder; every later point follows from it in the transient. |
 
 ## Devices with rail-to-rail gates (DR-9)
 
