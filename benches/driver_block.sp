@@ -14,13 +14,16 @@ xdut vdd vss b on off hc_driver
 
 * each line carries the drawn b6 load: 64 steering switches with their sources on the cascode
 * drain (about 2 V), and 1.1 pF of wire (15 rows of Metal3, the stubs and the Metal4 bus in the
-* extraction of hc_array); the on switches' drains are at x, the off switches' at the dump (vss)
+* extraction of hc_array); the on switches' drains are at x, the off switches' at the dump (vss).
+* The two lines of a pair run side by side in every row, so 0.51 pF of each line's wire is to
+* its partner (b6_on to b6_off in the extraction); the rest goes to ground here
 vcascode cascode_level 0 2.0
 vx x_level 0 {0.42 * vdd}
 xswitches_on x_level on cascode_level vdd sg13_hv_pmos w=1u l=0.5u m=64
 xswitches_off vss off cascode_level vdd sg13_hv_pmos w=1u l=0.5u m=64
-xwire_on on vss cparasitic c=1.1p
-xwire_off off vss cparasitic c=1.1p
+xwire_on on vss cparasitic c=0.59p
+xwire_off off vss cparasitic c=0.59p
+xwire_pair on off cparasitic c=0.51p
 
 * the switch's conduction level: the gate voltage at which one switch, biased as above, carries
 * the 1 uA unit current (a DC sweep of its gate before the transient)
