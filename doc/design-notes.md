@@ -745,3 +745,28 @@ devices. Three changes were tried against it:
 
 So the 65 minutes are not met with the make-before-break driver in the array (signoff/pending:
 ci_time), while the run stays within CI's 120 minutes with 42 to spare for the modes and the macro.
+
+## The driver makes before it breaks on its bench, not in the array
+
+hc_driver's bench loaded each line with 1.1 pF to ground, while in the drawn array 0.51 pF of it is
+to the other line of the pair (above). Read against the array itself, the coupling bench's
+waveforms in the 2-core CI run of e68d3ab, with each corner's conduction level from the driver
+bench (0.73 to 0.81 V), show the rising line passing the conduction level 0.5 to 1.9 ns before the
+falling line reaches it: on all 14 edges (7 bits, both steps) at tt and ff_hot, on 2 of 14 at
+ss_cold and 3 of 14 at ss_hot. The rising partner holds the falling line up through their mutual
+capacitance, so the make comes late, and the slowest edge in the array reaches 5.51 ns at ss_hot.
+With 0.51 pF between the lines in its bench (benches/driver_block.sp) the driver's rows read:
+
+| Corner | inv_edge (ns), ground load | with the partner coupling | driver_mbb (ns), ground load | with the partner coupling |
+|---|---|---|---|---|
+| tt | 2.24 | 3.77 | 0.236 | 0.148 |
+| ss_cold | 2.51 | 3.72 | 0.493 | 0.762 |
+| ss_hot | 3.44 | 5.78 | 0.657 | 0.889 |
+| ff_hot | 2.08 | 3.47 | 0.086 | -0.564 |
+
+The bench still reads better than the array at tt, since in the array each line also couples 0.33
+pF to a line of the next bit and all bits switch at once. Both rows now miss and stand in
+signoff/pending. The driver still holds the lines near their levels far better than the first
+inverter pairs (vbpc's kick 9 to 15 mV against 53 to 128 mV, no overshoot above vdd), but making
+before breaking in the array needs either a shield between the two lines of each pair, which
+takes the mutual capacitance away, or more delay before the rising line leaves its level.
