@@ -86,24 +86,28 @@ The runs are:
 | Kick on vbp, 127 -> 0 step | 0.87 to 1.01 mV (worst ff_hot), missed at ff_hot (signoff/pending) | extracted hc_array, hc_bias, hc_sink | core | 1 mV (own row, worse step) |
 | Kick on rep, 0 -> 127 step | 2.66 to 2.96 mV, missed (signoff/pending) | extracted hc_array, hc_bias, hc_sink | core | 1 mV (own row, worse step) |
 | Kick on rep, 127 -> 0 step | 2.57 to 2.84 mV, missed (signoff/pending) | extracted hc_array, hc_bias, hc_sink | core | 1 mV (own row, worse step) |
-| Bit driver edge into a drawn steering line | 2.08 to 3.44 ns (worst ss_hot) | extracted hc_driver | core | 5 ns (own row) |
-| Bit driver's make before break | 0.086 to 0.657 ns (least ff_hot) | extracted hc_driver | core | 0 ns (own row) |
+| Bit driver edge into a drawn steering line | 3.47 to 5.78 ns (worst ss_hot), missed at ss_hot (signoff/pending) | extracted hc_driver, the line's coupling to its partner included | core | 5 ns (own row) |
+| Bit driver's make before break | -0.56 to +0.89 ns, missed at ff_hot; in the drawn array the break comes first on every edge at tt and ff_hot (signoff/pending) | extracted hc_driver, and the extracted array | core | 0 ns (own row) |
 | b6 against replica mean vdd, code 64, tt | 0.22 uV | rc-extracted hc_array | `make array_ir` | 30 uV (the plan's budget) |
 | Smallest Vds - Vdsat, codes 0, 64, 127, both ranges | 0.108 V (ss_hot), 0.109 V (ss_cold), 0.129 V (ff_hot), 0.171 V (tt) | schematic | oppoints | 0.1 V (the plan's budget, not a row) |
 
 The mismatch rows ran on the extracted leaves, where each drawn device draws its own mismatch, as
 on silicon. Every row also held at the eight crossings beyond the locked corners with the drawn core
 (doc/crossings.md); there the smallest Vds - Vdsat falls to 0.034 V (hc_amp M3 at sf_hot), still in
-saturation. The crossings were not rerun with every leaf drawn. Two rows of the project's own miss
-on the drawn array and stand in signoff/pending with their attempts: the kick on rep, and the kick
-on vbp, which passes 1 mV by up to 7 % at tt and ff_hot (doc/design-notes.md).
+saturation. The crossings were not rerun with every leaf drawn. Four rows of the project's own miss
+on the drawn array and stand in signoff/pending with their attempts: the kick on rep, the kick on
+vbp, which passes 1 mV by up to 7 % at tt and ff_hot, and the bit driver's edge and make before
+break, both set by the coupling between the two lines of each pair (doc/design-notes.md).
 
-Each bit of the array is driven by hc_driver (xschem/hc_driver.sch, layout/hc_driver.tcl), which
-makes before it breaks on both edges: each line is a NOR of the bit (or its complement) and the
+Each bit of the array is driven by hc_driver (xschem/hc_driver.sch, layout/hc_driver.tcl), meant
+to make before it breaks on both edges: each line is a NOR of the bit (or its complement) and the
 other line, buffered by two inverters, so a line rises only after its partner has fallen. Seven of
-them stand in the array's driver row. On the extracted cell the slower edge into the drawn b6 line
-is 2.08 to 3.44 ns and the make leads the break by 0.086 to 0.657 ns; in the drawn array they took
-vbp's kick on the 127 -> 0 step from 3.38 to 1.01 mV at worst, and vbpc's from 128 to 15 mV
+them stand in the array's driver row. Into a line loaded to ground it makes 0.09 to 0.66 ns before
+it breaks, but half of a drawn line's capacitance is to its partner, and in the drawn array the
+rising partner holds the falling line up: the break comes first on every edge at tt and ff_hot,
+and the slower edge reaches 5.5 to 5.8 ns at ss_hot (signoff/pending: core:spec:driver_mbb,
+core:spec:inv_edge; doc/design-notes.md). Even so, against the first inverter pairs it took vbp's
+kick on the 127 -> 0 step from 3.38 to 1.01 mV at worst, and vbpc's from 128 to 15 mV
 (`signoff run signoff/core.toml`).
 
 The Verilog-A model (model/helm_current.va, compiled with OpenVAF) is

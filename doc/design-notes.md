@@ -689,15 +689,16 @@ line is 1.09 pF (on) and 1.12 pF (off) of wiring, the load the driver was sized 
 
 | Figure | With the hc_inv pairs | With hc_driver |
 |---|---|---|
-| slower edge into the b6 line (inv_edge) | 4.7 to 9.2 ns | 2.08 to 3.44 ns |
-| make before break at the switch's conduction level (driver_mbb) | (breaks first on the 127 -> 0 step) | 0.086 to 0.657 ns |
+| slower edge into the b6 line (inv_edge), line loaded to ground | 4.7 to 9.2 ns | 2.08 to 3.44 ns |
+| make before break at the switch's conduction level (driver_mbb), line loaded to ground | (breaks first on the 127 -> 0 step) | 0.086 to 0.657 ns |
 | vbp's kick, 0 -> 127 | 0.88 to 0.97 mV | 0.91 to 1.07 mV |
 | vbp's kick, 127 -> 0 | 0.90 to 3.38 mV | 0.87 to 1.01 mV |
 | vbpc's kick, worse step | 53 to 128 mV | 9 to 15 mV |
 | rep's kick, 0 -> 127 and 127 -> 0 | 2.85 to 3.08 and 2.22 to 2.79 mV | 2.66 to 2.96 and 2.57 to 2.84 mV |
 | code current 500 ns after the step | within 0.022 LSB | within 0.019 to 0.021 LSB |
 
-Each bit now makes before it breaks on both edges, and vbpc's kick fell to a tenth. The lines of a
+On its bench each bit now made before it broke on both edges, and vbpc's kick fell to a tenth (the
+next sections show that the array's coupling between the lines of a pair undoes most of it). The lines of a
 pair cross at 0.3 to 1.9 V in the array, higher than on the driver's bench with the b6 load alone
 (0.47 to 0.68 V), and vbp's kick still passes 1 mV by up to 7 % at tt and ff_hot, so
 array_vbp_kick stays in signoff/pending with rep's kick; both are left to the layout's shields and

@@ -229,7 +229,9 @@ Figures of `signoff run signoff/core.toml` in the 2-core CI run of e68d3ab (hc_d
 array), over the four corners: sink_ratio +0.003 to +0.009 %; bias_ibn, bias_iba and bias_unit
 +0.39 to +0.55 % (all of it the current that the reference's 50 Mohm takes; the three outputs agree
 within 0.002 %); array_step -4e-5 % at worst; the placement rows 0; inv_edge 2.08 to 3.44 ns and
-driver_mbb 0.086 to 0.657 ns on the extracted hc_driver. The coupling bench steps 0 -> 127 and
+driver_mbb 0.086 to 0.657 ns on the extracted hc_driver with each line loaded to ground (with the
+partner coupling that the bench has since, 3.47 to 5.78 ns and -0.56 to +0.89 ns, both pending;
+doc/design-notes.md). The coupling bench steps 0 -> 127 and
 127 -> 0, and its rows read the worse step: vbp moves 0.91 to 1.07 mV, so array_vbp_kick misses at
 tt and ff_hot, and rep 2.66 to 2.96 mV; both stand in signoff/pending (doc/design-notes.md, "The
 bit drivers in the array"). The bench also prints vbpc's kick, 9 to 15 mV (53 to 128 mV on the
