@@ -185,7 +185,8 @@ The run or test that shows each one closed is kept in ``doc/review.md``.
      - the candidates' table in ``doc/design-notes.md``: every candidate fell back at every
        point of the DC sweep; the curves now come from a transient staircase with no fallback,
        and hc_driver is drawn in the array (``doc/design-notes.md``, "The bit drivers in the
-       array")
+       array"), where the coupling between a pair's lines still lets the break come first
+       (``signoff/pending``)
    * - R7-4
      - The macro's 0.08 mm2 assumed 42,000 um2 of leaves where 56,700 um2 are drawn.
      - medium

@@ -264,6 +264,11 @@ um2, hc_inv 57 um2; about 58,800 um2 of leaves before the macro's wiring.
   1.01 mV), just over 1 mV at tt and ff_hot (signoff/pending: core:spec:array_rep_kick,
   core:spec:array_vbp_kick). The code current 500 ns after either step is within 0.021 LSB of its
   final value.
+- The bit drivers (hc_driver) are meant to turn each unit's new switch on before the old one
+  turns off. Half of a steering line's capacitance is to its partner, and in the drawn array the
+  old switch turns off 0.5 to 1.9 ns first on every edge at tt and ff_hot; the slower edge into
+  the MSB's line reaches 5.8 ns at ss_hot against the design's 5 ns (signoff/pending:
+  core:spec:driver_mbb, core:spec:inv_edge). The kicks above are what this costs.
 - At three crossings the smallest Vds - Vdsat is below the design's 0.1 V budget
   (signoff/pending: headroom_crossings). The crossings were not rerun on the drawn leaves.
 - A DC sweep of the whole circuit falls back to gmin stepping at a fifth of its codes at tt and at

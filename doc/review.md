@@ -45,7 +45,7 @@ core" come from the earlier runs with only hc_amp and both output mirrors drawn.
 | R6-3 | closed | hc_cell lost its x-bus load with its drawing and the generator writes no wire loads; LVS of hc_cell and hc_array matches (core). The estimates for the wires between cells (x, rep, vbp, vbpc, ibn, iba, dp, dn, iout) are in spice/helm_current.spice. |
 | R7-1 | open on rep and vbp | The coupling bench steps 0 -> 127 and 127 -> 0 in one transient and prints each bit pair's crossing level on both edges (helm/post_coupling.py). With the first hc_inv pairs the lines crossed at 2.04 to 2.95 V on the down step, where every unit was cut off for a few ns (vbpc kick 53 to 128 mV). With hc_driver in the drawn array they cross at 0.3 to 1.9 V on both steps, vbpc kicks 9 to 15 mV, vbp 0.87 to 1.07 mV and rep 2.57 to 2.96 mV (`signoff run signoff/core.toml`; doc/design-notes.md, "The bit drivers in the array"). A copy run without the steering lines' 16 fF to rep brought rep's kick to about 1 mV at tt, so most of rep's kick is that coupling, as the finding says. Shielding rep's stubs and balancing each pair onto vbp belong to the layout work still to come; array_rep_kick and array_vbp_kick stay in signoff/pending. |
 | R7-2 | open | The timed 2-core clean-clone run is in the section below, with each bench's CPU time; ci_time stands in signoff/pending with its figures. |
-| R7-3 | shown, then answered by the staircase | Four make-before-break drivers, each sized for 5 ns at ss_hot, fell back at every point of a low-range DC sweep at tt (128 of 128, against 25 with the hc_inv pairs) and at 125 to 128 points at ss_cold (doc/design-notes.md, "The bit drivers broke before they made"). The whole-circuit curves now come from a transient staircase with no fallback ("A staircase in place of the DC sweep"), where hc_driver costs a linearity sample about a quarter more time (177 to 193 s against about 150 s at tt); hc_driver is drawn and stands in the array's driver row, and LVS matches (core). |
+| R7-3 | shown, then answered by the staircase | Four make-before-break drivers, each sized for 5 ns at ss_hot, fell back at every point of a low-range DC sweep at tt (128 of 128, against 25 with the hc_inv pairs) and at 125 to 128 points at ss_cold (doc/design-notes.md, "The bit drivers broke before they made"). The whole-circuit curves now come from a transient staircase with no fallback ("A staircase in place of the DC sweep"), where hc_driver costs a linearity sample half as much again (208 s against 139 s in the 2-core runs); hc_driver is drawn and stands in the array's driver row, and LVS matches (core). It makes before it breaks only into a line loaded to ground: in the drawn array the partner line's coupling lets the break come first on every edge at tt and ff_hot (doc/design-notes.md, "The driver makes before it breaks on its bench, not in the array"; signoff/pending: core:spec:driver_mbb, core:spec:inv_edge). |
 | R7-4 | not yet | Belongs to the macro, which is not built yet. |
 | R7-5 | closed for hc_driver | Each NOR stack of hc_driver has a tie NMOS gated by the upper PMOS's input. With hc_driver in the extracted array, the low-range sweeps at tt and ss_cold (every code, so both static states of every driver) reached every point by dynamic gmin stepping alone: no source stepping, no true gmin stepping and no transient fallback in their logs (the candidates' runs of doc/design-notes.md). With the drawn drivers, every staircase's first operating point at the four corners (the model bench) and in the 30 linearity samples was reached with no transient fallback, which the benches refuse, in the 2-core run of e68d3ab; but in one sample (29) dynamic and true gmin stepping failed and source stepping found it, which no sample needed with the hc_inv pairs (30b01aa). The cross-coupled NOR gates make the first solve harder; every later point follows from it in the transient. |
 
