@@ -771,3 +771,19 @@ signoff/pending. The driver still holds the lines near their levels far better t
 inverter pairs (vbpc's kick 9 to 15 mV against 53 to 128 mV, no overshoot above vdd), but making
 before breaking in the array needs either a shield between the two lines of each pair, which
 takes the mutual capacitance away, or more delay before the rising line leaves its level.
+
+A first look at the cure on the schematic (a copy of hc_driver's netlist under the driver bench
+with the partner coupling, `signoff sim signoff/core.toml driver_block --schematic`; not drawn,
+not in the array, not in the product):
+
+| hc_driver sizes | inv_edge (ns), four corners | driver_mbb (ns), four corners |
+|---|---|---|
+| as drawn (feedback PMOS M4, M13 4 um; line inverters 12/4 um) | 3.44 to 5.71 | -0.33 to +1.05 |
+| feedback PMOS M4, M13 1 um | 3.65 to 5.99 | +0.66 to +1.59 |
+| feedback PMOS 1 um, line inverters 16/8 um (M10, M19 / M11, M20) | 1.28 to 2.51 | +0.73 to +1.47 |
+
+A weaker feedback PMOS raises the line only once its partner is well below the conduction level,
+and a stronger line NMOS holds the falling line down against its rising partner, which removes the
+bounce that made the slow edge. Whether it holds in the array, where each line also couples to the
+next bit's line, what it costs the staircase, and the larger cell are still to be measured; a
+shield between the lines of a pair would remove the cause instead.
