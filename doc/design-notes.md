@@ -697,17 +697,18 @@ line is 1.09 pF (on) and 1.12 pF (off) of wiring, the load the driver was sized 
 | rep's kick, 0 -> 127 and 127 -> 0 | 2.85 to 3.08 and 2.22 to 2.79 mV | 2.66 to 2.96 and 2.57 to 2.84 mV |
 | code current 500 ns after the step | within 0.022 LSB | within 0.019 to 0.021 LSB |
 
-On its bench each bit now made before it broke on both edges, and vbpc's kick fell to a tenth (the
-next sections show that the array's coupling between the lines of a pair undoes most of it). The lines of a
-pair cross at 0.3 to 1.9 V in the array, higher than on the driver's bench with the b6 load alone
+On its bench each bit now made before it broke on both edges, and vbpc's kick fell to a tenth;
+the sections below show that the coupling between the lines of a pair undoes the first in the
+array. The lines of a pair cross at 0.3 to 1.9 V in the array, higher than on the driver's bench with the b6 load alone
 (0.47 to 0.68 V), and vbp's kick still passes 1 mV by up to 7 % at tt and ff_hot, so
 array_vbp_kick stays in signoff/pending with rep's kick; both are left to the layout's shields and
 balance (R7-1).
 
-The driver costs the whole-circuit benches about a quarter more time: two linearity samples at tt
-took 177 and 193 s each with hc_driver against about 150 s with the hc_inv pairs (`signoff sim
-signoff/helm_current.toml linearity --corner tt --samples 2`, three cores shared), and 90 against
-66 s a sample on the schematic (the same with `--schematic`, on copies of the two arrays). The
+The driver costs the whole-circuit benches time: two linearity samples at tt took 177 and 193 s
+each with hc_driver against about 150 s with the hc_inv pairs (`signoff sim
+signoff/helm_current.toml linearity --corner tt --samples 2`, three cores shared), 90 against 66 s
+a sample on the schematic (the same with `--schematic`, on copies of the two arrays), and 208
+against 139 s in the 2-core CI runs (below). The
 whole-circuit rows at tt gave the figures they had (`signoff sim signoff/helm_current.toml transfer
 settle power amp_ri model --corner tt`): output error 0.560 %, settling 256 and 392 ns, 1.692 mW,
 1706 ohm and the model within 0.0091 LSB. In the 2-core CI run of e68d3ab one linearity sample of
