@@ -44,7 +44,9 @@ The runs are:
 - signoff: `.ci/run` held to two cores (`taskset -c 0,1`) on a clean clone of e68d3ab, the commit
   that put hc_driver in the array, whose `signoff run signoff/helm_current.toml` runs every row at
   tt, ss_cold, ss_hot and ff_hot and the 30 mismatch samples at tt, with every leaf extracted
-  ("extracted leaves"); its time is in doc/review.md, "CI time on 2 cores".
+  ("extracted leaves"); its time is in doc/review.md, "CI time on 2 cores". The same run on
+  3713a1f, whose driver bench holds the coupling between a pair's lines, gave the same figures in
+  74.6 minutes; the bit driver's rows below are from its core.toml.
 - signoff, drawn core: the same on the commit that added the drawn core, with only hc_amp and the
   two output mirrors extracted ("extracted core").
 - core: `signoff run signoff/core.toml` in the same CI run, each drawn leaf alone, extracted; the

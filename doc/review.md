@@ -131,7 +131,7 @@ own core (e68d3ab), which took the replica fault from 606 to 458 s when it ran a
 check, with two corners at once, it gains nothing. The run of e68d3ab ended green (helm_current
 SIGNOFF PASS, both faults failing their rows: function_tt at 199 % and model_agreement at 1.012 to
 1.016 LSB) in 77.7 minutes, over the plan's 65 and within CI's 120 on a 2-core machine, which
-leaves 42 minutes for the modes' 20 and the macro's 12 (signoff/pending: ci_time). The build, pytest (270 tests, 58
+leaves 42 minutes for the modes' 20 and the macro's 12 (signoff/pending: ci_time). The same run on 3713a1f, with the driver bench's partner coupling, ended green in 74.6 minutes (8781 s of CPU; spec check 3797 s, faults 472 s), helm_current SIGNOFF PASS with the same figures and core SIGNOFF OPEN on four pending rows (inv_edge, driver_mbb and the two kicks). The build, pytest (270 tests, 58
 s), the own rule check and core.toml took 3.6 minutes, core ending SIGNOFF OPEN on its two kick
 rows.
 
