@@ -1,11 +1,15 @@
 # hc_driver: make-before-break bit driver, 14.0 um wide for the array's driver row
 #
-# Rows, bottom to top: vss tie strip; the inverter NMOS (M9, M11 | M18, M20); the NOR NMOS
-# (M6 M5, M7 | M2 | M16, M15 M14); n-well edge; the NOR PMOS (M4 M3 | M1 | M12 M13); the inverter
-# PMOS (M8, M10 | M17, M19); vdd tie strip. The off half is the on half mirrored about x = 7.0,
-# M1 and M2 stand on the axis. Each NOR gate's PMOS sits over its NMOS and the two share a poly
-# gate across the well edge, so their channel holds only the NOR's own nets and its inputs. The
-# inverters' NMOS and PMOS, at the outer sides, meet through the free ends of the NOR rows.
+# Rows, bottom to top: vss tie strip; the inverter NMOS (M9 and the four 2 um fingers of M11 in one
+# five-finger device | M18, M20); the NOR NMOS (M6 M5, M7 | M2 | M16, M15 M14); n-well edge; the NOR
+# PMOS (M4 M3 | M1 | M12 M13); the inverter PMOS (M8, and M10 in four 4 um fingers | M17, M19); vdd
+# tie strip. The off half is the on half mirrored about x = 7.0, M1 and M2 stand on the axis. Each
+# NOR gate's PMOS sits over its NMOS and the two share a poly gate across the well edge, so their
+# channel holds only the NOR's own nets and its inputs. The inverters' NMOS and PMOS, at the outer
+# sides, meet through the free ends of the NOR rows. The line inverters (16 um PMOS, 8 um NMOS, for
+# the partner line's coupling: xschem/hc_driver.sch) reach in towards the axis, so the NOR rows'
+# sources go to the rails along one Metal1 line under the NOR NMOS (to M2's source, vss) and one
+# over the NOR PMOS (to M1's source, vdd).
 
 file mkdir build/layout/hc_driver.work
 cd build/layout/hc_driver.work
@@ -19,14 +23,14 @@ proc device {type w l nf topc botc} {
         topc $topc botc $botc viasrc 0 viadrn 0 viagate 0 doports 0]
 }
 # w is the width of one finger
-set inv_n  [device sg13_hv_nmos 2 0.6 3 1 0]
+set inv_n  [device sg13_hv_nmos 2 0.6 5 1 0]
 set nor_n  [device sg13_hv_nmos 1 0.6 2 0 0]
 set tie_n  [device sg13_hv_nmos 0.5 0.6 1 0 0]
 set bit_n  [device sg13_hv_nmos 1 0.6 1 0 0]
 set nor_p  [device sg13_hv_pmos 4 0.5 2 0 0]
 set bit_p  [device sg13_hv_pmos 2 0.5 1 0 0]
 set mid_p  [device sg13_hv_pmos 4 0.5 1 0 1]
-set out_p  [device sg13_hv_pmos 6 0.5 2 0 1]
+set out_p  [device sg13_hv_pmos 4 0.5 4 0 1]
 
 cellname create hc_driver
 load hc_driver
@@ -69,30 +73,30 @@ set y_off 8.25
 
 proc half {feedback_y input_end} {
     global inv_n nor_n tie_n nor_p mid_p out_p height y1 y2 y3
-    # inverter NMOS, diffusion 1.3 to 3.3: M9 (gate from the NOR) then the two fingers of M11,
-    # drains on_m, on; sources to the vss strip
-    place $inv_n 2.19 2.395
+    # inverter NMOS, diffusion 1.3 to 3.3 and 0.57 to 5.77 across: M9 (gate from the NOR) then
+    # the four fingers of M11, drains on_m, on, on; sources to the vss strip
+    place $inv_n 3.17 2.395
     rect metal1 1.57 0.6 1.83 1.4
     rect metal1 3.53 0.6 3.79 1.4
+    rect metal1 5.49 0.6 5.75 1.4
     # NOR NMOS, diffusion 5.0 to 6.0: M6 (gate off) and M5 (gate b) about their shared drain,
-    # then the tie M7 (gate b); sources joined under the row and down to the vss strip
+    # then the tie M7 (gate b); sources joined under the row, and along it to the source of M2
+    # on the axis, which goes down to the vss strip
     place $nor_n 3.35 5.5
     place $tie_n 5.42 5.25
-    rect metal1 2.24 4.5 5.06 4.75
     rect metal1 2.24 4.5 2.5 5.1
+    rect metal1 4.2 4.5 4.46 5.1
     rect metal1 4.8 4.5 5.06 5.1
-    rect metal1 4.2 0.6 4.46 5.1
     # NOR PMOS, diffusion 8.6 to 12.6: M4 (gate off) over M6 and M3 (gate b) over M5
     place $nor_p 3.35 10.6
-    # inverter PMOS, diffusion from 14.1: M8 4 um, M10 two fingers of 6 um; sources up to vdd
+    # inverter PMOS, diffusion 14.1 to 18.1: M8 4 um, M10 four fingers of 4 um (2.1 to 5.92
+    # across); sources up to vdd
     place $mid_p 1.21 16.005
-    place $out_p 3.13 17.005
+    place $out_p 4.01 16.005
     rect metal1 1.52 18.0 1.78 20.85
-    rect metal1 2.12 20.0 2.38 20.85
-    rect metal1 3.88 20.0 4.14 20.85
-    # the NOR PMOS source to the right source of M10
-    rect metal1 4.1 12.5 4.45 14.6
-    rect metal1 3.88 14.3 4.45 14.6
+    rect metal1 2.12 18.0 2.38 20.85
+    rect metal1 3.88 18.0 4.14 20.85
+    rect metal1 5.64 18.0 5.9 20.85
 
     # shared gates of the NOR: poly across the well edge, and the tie's gate up to the bit track
     rect poly 2.66 5.9 3.16 8.7
@@ -132,17 +136,21 @@ proc half {feedback_y input_end} {
     rect metal1 0.2 2.0 0.85 2.3
     rect metal1 0.2 2.0 0.4 16.3
     rect metal1 0.2 16.0 0.9 16.3
-    rect metal1 1.91 3.44 3.45 3.6
+    rect metal1 1.91 3.44 5.41 3.6
     rect metal1 1.91 3.44 2.11 4.3
     rect metal1 0.2 4.1 2.11 4.3
-    rect metal1 2.46 13.8 3.8 13.96
+    rect metal1 2.46 13.8 5.56 13.96
     rect metal1 2.46 12.95 2.66 13.96
     rect metal1 0.2 12.95 2.66 13.15
 
-    # on: drain of M11 and drain of M10 on Metal2, past the NOR rows at x = 1.85, and up to the
+    # on: drains of M11 and drains of M10 on Metal2, past the NOR rows at x = 1.85, and up to the
     # top edge as the pin
     via 2.68 2.6
+    via 4.64 2.6
     via 3.13 15.0
+    via 4.89 15.0
+    rect metal2 2.57 2.45 4.75 2.75
+    rect metal2 3.02 14.85 5.0 15.15
     rect metal2 2.57 2.45 2.79 4.1
     rect metal2 1.74 3.88 2.79 4.1
     rect metal2 1.74 3.88 1.96 13.12
@@ -166,6 +174,10 @@ polycontact 7.0 $y3
 rect metal1 7.41 5.9 7.57 8.7
 rect metal1 6.38 0.6 6.64 5.1
 rect metal1 6.43 10.5 6.69 20.85
+# the NOR NMOS sources of both halves to the source of M2 (vss), the NOR PMOS sources of both
+# halves to the source of M1 (vdd)
+rect metal1 2.24 4.5 11.76 4.75
+rect metal1 4.1 12.3 9.9 12.6
 
 # fed-back lines: on from its Metal2 column to the gates of M13 and M15, off likewise to M4 and M6
 rect metal2 1.74 [expr {$y_on - 0.11}] 11.24 [expr {$y_on + 0.11}]

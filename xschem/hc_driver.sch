@@ -134,10 +134,10 @@ C {devices/lab_pin.sym} 80 -200 0 0 {name=l34 lab=on_n}
 C {devices/lab_pin.sym} 120 -170 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 120 -200 0 1 {name=l36 lab=vss}
 
-T {on line: 12 um rises and 4 um falls in 3.4 ns at ss_hot into the b6 line (1.1 pF and 64 switch gates)} 360 -460 0 0 0.15 0.15 {}
+T {on line PMOS 16 um: the rising edge within the 5 ns budget into the b6 line (1.1 pF, 0.51 pF of it to the off line, and 64 switch gates)} 360 -460 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=M10
 l=0.5u
-w=12u
+w=16u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -148,9 +148,10 @@ C {devices/lab_pin.sym} 380 -400 0 0 {name=l38 lab=on_m}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l39 lab=on}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l40 lab=vdd}
 
+T {on line NMOS 8 um: holds the falling line down against its rising partner, so the switch that should make is not late} 360 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -200 0 0 {name=M11
 l=0.6u
-w=4u
+w=8u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -256,10 +257,10 @@ C {devices/lab_pin.sym} 80 400 0 0 {name=l70 lab=off_n}
 C {devices/lab_pin.sym} 120 430 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 120 400 0 1 {name=l72 lab=vss}
 
-T {off line: as the on line} 360 140 0 0 0.15 0.15 {}
+T {off line PMOS 16 um: as M10} 360 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=M19
 l=0.5u
-w=12u
+w=16u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -270,9 +271,10 @@ C {devices/lab_pin.sym} 380 200 0 0 {name=l74 lab=off_m}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l75 lab=off}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l76 lab=vdd}
 
+T {off line NMOS 8 um: as M11} 360 340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=M20
 l=0.6u
-w=4u
+w=8u
 ng=1
 m=1
 model=sg13_hv_nmos
