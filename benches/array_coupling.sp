@@ -41,6 +41,15 @@ rb2 drive b2 1k
 rb1 drive b1 1k
 rb0 drive b0 1k
 
+* the switch's conduction level, biased as in the driver bench (benches/driver_block.sp): the gate
+* voltage at which one steering switch, its source at 2.0 V and its drain at the level of x,
+* carries the 1 uA unit current. Its gate ramps from 1.2 V to 0.3 V over the whole transient, 0.9
+* mV/ns, so slowly that its gate current is below 1 nA, and a DC sweep would solve the whole
+* circuit again at every point. The make and the break are read where the lines pass this level.
+vprobe_source probe_source 0 2.0
+xprobe x_probe probe_gate probe_source vdd sg13_hv_pmos w=1u l=0.5u
+vprobe x_level x_probe 0
+vprobe_gate probe_gate 0 pwl(0 1.2 {stop_at} 0.3)
 * each operating point goes straight to gmin stepping: at ss_cold the plain Newton pass from zero
 * took about 90 s an operating point, as in the whole circuit (doc/design-notes.md)
 .options noopiter
@@ -50,7 +59,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * each bit's two gate lines, probed inside the array (the extraction keeps their names)
-save vbp vbpc rep vxmeter#branch
+save vbp vbpc rep vxmeter#branch vprobe#branch probe_gate
 save v(xarray.b0_on) v(xarray.b0_off) v(xarray.b1_on) v(xarray.b1_off) v(xarray.b2_on) v(xarray.b2_off)
 save v(xarray.b3_on) v(xarray.b3_off) v(xarray.b4_on) v(xarray.b4_off) v(xarray.b5_on) v(xarray.b5_off)
 save v(xarray.b6_on) v(xarray.b6_off)
@@ -80,6 +89,15 @@ else
   quit 1
 end
 echo "array_coupling: code current $&final_up A at code 127 and $&final_down A at code 0"
+* the conduction level; one not found ends the run
+let vc = -1
+meas tran vc find v(probe_gate) when i(vprobe)=-1u
+if vc < 0
+  echo "array_coupling: the probe switch never carries the unit current"
+  quit 1
+end
+echo "switch_level_v" > coupling_level.txt
+echo "$&vc" >> coupling_level.txt
 
 * the figures are taken from these files by helm/post_coupling.py
 wrdata coupling_wave.txt v(vbp) v(vbpc) v(rep) i(vxmeter) v(xarray.b0_on) v(xarray.b0_off) v(xarray.b1_on) v(xarray.b1_off) v(xarray.b2_on) v(xarray.b2_off) v(xarray.b3_on) v(xarray.b3_off) v(xarray.b4_on) v(xarray.b4_off) v(xarray.b5_on) v(xarray.b5_off) v(xarray.b6_on) v(xarray.b6_off)

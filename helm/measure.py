@@ -245,3 +245,31 @@ def crossing_level(time, upper, lower, start, end):
     after = met[0]
     share = gap[after - 1] / (gap[after - 1] - gap[after])
     return float(high[after - 1] + share * (high[after] - high[after - 1]))
+
+
+def passing_time(time, signal, level, start, end, falling, last=False):
+    """The time at which signal first passes level between start and end, downwards where falling;
+    with last, the time of its last pass, after which it stays past the level to the window's end.
+
+    The signal is taken as a straight line between samples, so the time is interpolated between the
+    two samples around the pass. A signal that is already past the level at start, that does not
+    reach it, or (with last) that is back on its first side at the end raises ValueError.
+    """
+    time, (signal,) = _checked_wave(time, signal)
+    points = _window(time, start, end)
+    # distance still to go to the level, positive on the first side
+    ahead = np.interp(points, time, signal) - level
+    if not falling:
+        ahead = -ahead
+    side = "below" if falling else "above"
+    if not ahead[0] > 0:
+        raise ValueError(f"already {side} {level:g} V at {start:g} s")
+    passed = np.flatnonzero((ahead[:-1] > 0) & (ahead[1:] <= 0)) + 1
+    if passed.size == 0:
+        direction = "fall" if falling else "rise"
+        raise ValueError(f"does not {direction} to {level:g} V between {start:g} s and {end:g} s")
+    if last and ahead[-1] > 0:
+        raise ValueError(f"does not stay {side} {level:g} V to {end:g} s")
+    after = passed[-1] if last else passed[0]
+    share = ahead[after - 1] / (ahead[after - 1] - ahead[after])
+    return float(points[after - 1] + share * (points[after] - points[after - 1]))

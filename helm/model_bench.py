@@ -402,16 +402,17 @@ def staircase_curves(folder, title, log, jobs=1):
 
     With one job, one staircase holds both ranges; with more, each range has its own, side by side
     (one more operating point, and the wall time of one range). None where a staircase failed or
-    a hold did not settle, with the reason logged; the bench then sweeps.
+    a hold did not settle with both edges (staircase.run), with the reasons logged; the bench then
+    sweeps.
     """
     environment = ROOT / "benches/environment.inc"
     try:
         if jobs < 2:
-            found = staircase.run(folder, title, header(klu=True), TRANSISTORS, environment, (0, 1))
+            found = staircase.run(folder, title, header(klu=True), TRANSISTORS, environment, (0, 1), log)
         else:
             with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
                 tasks = [pool.submit(staircase.run, folder / name, f"{title}, {name} range", header(klu=True),
-                                     TRANSISTORS, environment, (level,))
+                                     TRANSISTORS, environment, (level,), log)
                          for level, name in enumerate(RANGES)]
                 found = {}
                 for task in tasks:

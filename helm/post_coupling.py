@@ -1,5 +1,6 @@
-"""Kicks, code current and bit-line crossings of the array coupling bench, from the waveform and the
-DC final values that its deck wrote, for the 0 -> 127 step (up) and the 127 -> 0 step (down)."""
+"""Kicks, code current, bit-line crossings and make before break of the array coupling bench, from
+the waveform, the DC final values and the switch's conduction level that its deck wrote, for the
+0 -> 127 step (up) and the 127 -> 0 step (down)."""
 
 import sys
 from pathlib import Path
@@ -40,6 +41,44 @@ def read_steps(path):
     return dict(zip(DIRECTIONS, steps))
 
 
+def read_level(path):
+    """The gate level at which one steering switch carries the unit current (V), one value."""
+    rows = measure.read_table(path, 1)
+    if len(rows) != 1:
+        raise ValueError(f"{path}: {len(rows)} levels, expected 1")
+    level = float(rows[0, 0])
+    if not 0 < level < 3.6:
+        raise ValueError(f"{path}: a conduction level of {level:g} V lies outside the rails")
+    return level
+
+
+def make_before_break(time, wave, steps, level):
+    """For each bit and step, the time from the make to the break, positive when the make comes first.
+
+    On the up step the on line falls and the x switch makes when it passes level for the last time
+    (a line that its rising partner pulls back above the level has not made yet); the off line
+    rises and the dump switch breaks when it first passes level. On the down step the lines swap
+    roles.
+    """
+    found = {}
+    for direction, (edge, _, end) in steps.items():
+        for bit in range(BITS):
+            on, off = wave[f"v(xarray.b{bit}_on)"], wave[f"v(xarray.b{bit}_off)"]
+            falling, rising = (("on", on), ("off", off)) if direction == "up" else (("off", off), ("on", on))
+            try:
+                make = measure.passing_time(time, falling[1], level, edge, end, falling=True, last=True)
+            except ValueError as error:
+                raise ValueError(f"b{bit}_{falling[0]}, {direction}: {error}") from None
+            try:
+                brk = measure.passing_time(time, rising[1], level, edge, end, falling=False)
+            except ValueError as error:
+                raise ValueError(f"b{bit}_{rising[0]}, {direction}: {error}") from None
+            found[f"mbb_b{bit}_{direction}_ns"] = 1e9 * (brk - make)
+    # the row reads the worst bit of the worse step
+    found["array_mbb_ns"] = min(found.values())
+    return found
+
+
 def figures(folder):
     folder = Path(folder)
     post.no_transient_op(folder / "run.log")
@@ -63,6 +102,7 @@ def figures(folder):
             except ValueError as error:
                 raise ValueError(f"b{bit}_on and b{bit}_off, {direction}: {error}") from None
             found[f"cross_b{bit}_{direction}_v"] = level
+    found.update(make_before_break(time, wave, steps, read_level(folder / "coupling_level.txt")))
     # the rows read the worse direction
     for net in NETS:
         found[f"{net}_kick_mv"] = max(found[f"{net}_kick_{direction}_mv"] for direction in DIRECTIONS)

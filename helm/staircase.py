@@ -1,6 +1,6 @@
 """The whole circuit's static output at every code, from one transient staircase.
 
-The pins step from code to code with the bench's 2 ns edges and each code is held for HOLD. With
+The pins step from code to code with EDGE-long ramps and each code is held for HOLD. With
 the truncation-error limit out of the way (trtol), the time step doubles after each edge up to
 TMAX, so the last points of a hold are implicit steps far longer than any time constant of the
 circuit, and the value at its end is the DC solution (within 2.1e-5 LSB of the DC sweep, measured in
@@ -11,7 +11,15 @@ each edge follow the bit's switching instead.
 
 Each hold is judged settled before its end value is kept: the end must agree with the point one
 long step earlier within SETTLED_LSB. A hold that is not, a missing or garbled table, or a
-transient that ngspice ended early raise StaircaseError, and the bench then sweeps instead.
+transient that ngspice ended early raise StaircaseError. run() then runs the staircase once more
+with RETRY_EDGE and says so in its log; where that fails too, the bench sweeps instead.
+
+The edge sets the cost. After each edge ngspice starts again from a tenth of the edge's last step
+and doubles it up to TMAX, so a 10 ns ramp leaves fewer steps to double than a 2 ns one, and the
+staircase takes about a fifth fewer Newton iterations (doc/design-notes.md, "A 10 ns edge for the
+staircase"). With 20 ns ramps and the wider line inverters of hc_driver the transient stopped on
+"timestep too small" inside an edge at tt, so the edge stays at 10 ns, and 2 ns, the edge of the
+other benches, is the retry.
 """
 
 import subprocess
@@ -22,7 +30,8 @@ import numpy as np
 from helm import measure, post
 
 HOLD = 10e-6
-EDGE = 2e-9
+EDGE = 10e-9
+RETRY_EDGE = 2e-9
 TMAX = 4e-6
 # the end of a hold against its last point at least SETTLE_GAP earlier
 SETTLE_GAP = 1e-6
@@ -84,7 +93,7 @@ def staircase_deck(title, head, body, environment, schedule, hold=HOLD, edge=EDG
         head,
         body,
         f".include {environment}",
-        "* code and range pins: each change a 2 ns edge at the start of its hold",
+        f"* code and range pins: each change a {edge * 1e9:g} ns edge at the start of its hold",
         *[pwl_source(pin, pin_levels_of, hold, edge) for pin, pin_levels_of in levels.items()],
         "* the truncation error no longer limits the step, so it doubles after each edge up to tmax",
         ".options trtol=1e4",
@@ -102,7 +111,7 @@ def staircase_deck(title, head, body, environment, schedule, hold=HOLD, edge=EDG
     ])
 
 
-def read_staircase(path, schedule, hold=HOLD):
+def read_staircase(path, schedule, hold=HOLD, edge=EDGE):
     """The output current at the end of every kept hold, each judged settled (see the module's text)."""
     path = Path(path)
     if not path.is_file():
@@ -127,7 +136,7 @@ def read_staircase(path, schedule, hold=HOLD):
         if abs(time[last] - end) > 1e-6 * hold:
             raise StaircaseError(f"{path}: no point at the end of hold {step} ({end:.6e} s)")
         before = np.searchsorted(time, end - SETTLE_GAP, side="right") - 1
-        if time[before] <= end - hold + EDGE:
+        if time[before] <= end - hold + edge:
             raise StaircaseError(f"{path}: hold {step} has no point {SETTLE_GAP:.0e} s before its end")
         move = abs(current[last] - current[before]) / LSB[level]
         if move > SETTLED_LSB:
@@ -139,13 +148,13 @@ def read_staircase(path, schedule, hold=HOLD):
     return np.array(values)
 
 
-def run(folder, title, head, body, environment, ranges):
-    """Run the staircase of the ranges given in folder; their curves, range level to 128 currents."""
+def run_once(folder, title, head, body, environment, ranges, edge):
+    """One staircase of the ranges given, with edges of edge seconds; range level to 128 currents."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     schedule = schedule_for(ranges)
     deck = folder / "run.sp"
-    deck.write_text(staircase_deck(title, head, body, environment, schedule))
+    deck.write_text(staircase_deck(title, head, body, environment, schedule, edge=edge))
     table = folder / "staircase.txt"
     table.unlink(missing_ok=True)
     with open(folder / "run.log", "w") as out:
@@ -156,5 +165,16 @@ def run(folder, title, head, body, environment, ranges):
         post.no_transient_op(folder / "run.log")
     except ValueError as error:
         raise StaircaseError(str(error)) from None
-    values = read_staircase(table, schedule)
+    values = read_staircase(table, schedule, edge=edge)
     return {level: values[index * measure.CODES:(index + 1) * measure.CODES] for index, level in enumerate(ranges)}
+
+
+def run(folder, title, head, body, environment, ranges, log):
+    """The staircase of the ranges given in folder with EDGE; where it fails, once more in
+    folder/retry with RETRY_EDGE, the first failure logged. Range level to 128 currents."""
+    folder = Path(folder)
+    try:
+        return run_once(folder, title, head, body, environment, ranges, EDGE)
+    except StaircaseError as error:
+        log(f"{title}: {error}; run again with {RETRY_EDGE * 1e9:g} ns edges")
+    return run_once(folder / "retry", title, head, body, environment, ranges, RETRY_EDGE)

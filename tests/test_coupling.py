@@ -11,8 +11,10 @@ from test_measure import CASES, run_post
 VDD = 3.3
 
 
-def place(folder, wave="coupling_wave_known.txt", steps="coupling_steps_known.txt", run_log="run_clean.log"):
-    for target, case in (("coupling_wave.txt", wave), ("coupling_steps.txt", steps), ("run.log", run_log)):
+def place(folder, wave="coupling_wave_known.txt", steps="coupling_steps_known.txt", run_log="run_clean.log",
+          level="coupling_level_known.txt"):
+    for target, case in (("coupling_wave.txt", wave), ("coupling_steps.txt", steps), ("run.log", run_log),
+                         ("coupling_level.txt", level)):
         if case:
             shutil.copy(CASES / case, folder / target)
     return folder
@@ -121,6 +123,104 @@ def test_crossing_only_within_the_window():
         measure.crossing_level(time, upper, lower, 0.0, 10e-9)
 
 
+# the time a line passes a level
+
+def test_passing_time_of_a_falling_and_a_rising_ramp():
+    time = np.array([0, 10, 14, 30]) * 1e-9
+    falling = np.array([VDD, VDD, 0.0, 0.0])
+    assert measure.passing_time(time, falling, VDD / 4, 5e-9, 30e-9, falling=True) == pytest.approx(13e-9, rel=1e-9)
+    assert measure.passing_time(time, VDD - falling, VDD / 4, 5e-9, 30e-9, falling=False) == pytest.approx(11e-9, rel=1e-9)
+
+
+def test_passing_time_refuses_a_line_already_past_the_level():
+    time = np.array([0, 10, 14, 30]) * 1e-9
+    low = np.array([0.5, 0.5, 0.0, 0.0])
+    with pytest.raises(ValueError, match="already below"):
+        measure.passing_time(time, low, 0.8, 0.0, 30e-9, falling=True)
+    with pytest.raises(ValueError, match="already above"):
+        measure.passing_time(time, VDD - low, 0.8, 0.0, 30e-9, falling=False)
+
+
+def test_passing_time_refuses_a_line_that_stops_short():
+    time = np.array([0, 10, 14, 30]) * 1e-9
+    short = np.array([VDD, VDD, 1.0, 1.0])
+    with pytest.raises(ValueError, match="does not fall to 0.8 V"):
+        measure.passing_time(time, short, 0.8, 0.0, 30e-9, falling=True)
+
+
+def test_passing_time_first_and_last_of_a_line_pulled_back():
+    # falls through 1 V at 11 ns, comes back to 1.5 V at 13 ns, falls through 1 V again at 14 ns
+    time = np.array([0, 10, 12, 13, 15, 30]) * 1e-9
+    bounced = np.array([2.0, 2.0, 0.0, 1.5, 0.5, 0.0])
+    assert measure.passing_time(time, bounced, 1.0, 0.0, 30e-9, falling=True) == pytest.approx(11e-9, rel=1e-9)
+    assert measure.passing_time(time, bounced, 1.0, 0.0, 30e-9, falling=True, last=True) == pytest.approx(14e-9, rel=1e-9)
+    assert measure.passing_time(time, 3.0 - bounced, 2.0, 0.0, 30e-9, falling=False, last=True) == pytest.approx(14e-9, rel=1e-9)
+
+
+def test_passing_time_last_refuses_a_line_that_ends_on_its_first_side():
+    time = np.array([0, 10, 12, 30]) * 1e-9
+    back = np.array([2.0, 2.0, 0.0, 1.5])
+    with pytest.raises(ValueError, match="does not stay below 1 V"):
+        measure.passing_time(time, back, 1.0, 0.0, 30e-9, falling=True, last=True)
+
+
+def test_passing_time_only_within_the_window():
+    time = np.array([0, 10, 14, 30]) * 1e-9
+    falling = np.array([VDD, VDD, 0.0, 0.0])
+    with pytest.raises(ValueError, match="does not fall"):
+        measure.passing_time(time, falling, VDD / 4, 0.0, 12e-9, falling=True)
+
+
+def ramps(make_at, break_at, level=1.0):
+    """Lines of one bit that pass level at the times given (ns), up then down (post_coupling's names)."""
+    time = np.arange(0, 1021, 0.5) * 1e-9
+    wave = {}
+    for bit in range(7):
+        m_up, b_up, m_down, b_down = make_at[bit] + 20, break_at[bit] + 20, make_at[7 + bit] + 520, break_at[7 + bit] + 520
+        # each line moves 1 V/ns through level, from 3.3 V or 0 V
+        on = np.where(time < 520e-9, np.clip(level - (time * 1e9 - m_up), 0, VDD),
+                      np.clip(level + (time * 1e9 - b_down), 0, VDD))
+        off = np.where(time < 520e-9, np.clip(level + (time * 1e9 - b_up), 0, VDD),
+                       np.clip(level - (time * 1e9 - m_down), 0, VDD))
+        wave[f"v(xarray.b{bit}_on)"], wave[f"v(xarray.b{bit}_off)"] = on, off
+    return time, wave
+
+
+STEPS = {"up": (20e-9, 0.0, 520e-9), "down": (520e-9, 0.0, 1020e-9)}
+
+
+@pytest.mark.parametrize("worse", ["up", "down"])
+def test_make_before_break_takes_the_worst_bit_of_the_worse_step(worse):
+    from helm import post_coupling
+    make = [5.0] * 14
+    brk = [5.5] * 14
+    # bit 3 breaks 0.7 ns before it makes on one step, bit 5 0.2 ns before on the other
+    first, second = (3, 7 + 5) if worse == "up" else (7 + 3, 5)
+    brk[first], brk[second] = 4.3, 4.8
+    time, wave = ramps(make, brk)
+    found = post_coupling.make_before_break(time, wave, STEPS, 1.0)
+    assert found["array_mbb_ns"] == pytest.approx(-0.7, abs=1e-6)
+    assert found[f"mbb_b3_{worse}_ns"] == pytest.approx(-0.7, abs=1e-6)
+    other = "down" if worse == "up" else "up"
+    assert found[f"mbb_b5_{other}_ns"] == pytest.approx(-0.2, abs=1e-6)
+    assert found["mbb_b0_up_ns"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_make_before_break_makes_at_the_last_pass_of_a_line_pulled_back():
+    from helm import post_coupling
+    time, wave = ramps([5.0] * 14, [5.5] * 14)
+    # b2's on line, falling on the up step, is pulled back to 1.6 V from 25.5 to 27 ns, 1 ns after
+    # the break at 25.5 ns, and falls through 1 V again at 27.6 ns
+    on = wave["v(xarray.b2_on)"].copy()
+    ns = time * 1e9
+    on[(ns > 25) & (ns <= 27)] = 1.6
+    on[(ns > 27) & (ns < 520)] = np.clip(1.6 - (ns[(ns > 27) & (ns < 520)] - 27), 0, None)
+    wave["v(xarray.b2_on)"] = on
+    found = post_coupling.make_before_break(time, wave, STEPS, 1.0)
+    assert found["mbb_b2_up_ns"] == pytest.approx(25.5 - 27.6, abs=1e-6)
+    assert found["array_mbb_ns"] == pytest.approx(25.5 - 27.6, abs=1e-6)
+
+
 # post script, on files in the deck's format (tests/cases/make_coupling_cases.py)
 
 def test_post_coupling_known(tmp_path):
@@ -135,6 +235,9 @@ def test_post_coupling_known(tmp_path):
     for bit in range(7):
         expected[f"cross_b{bit}_up_v"] = VDD * (4 - 0.5 * bit) / 8
         expected[f"cross_b{bit}_down_v"] = VDD * (4 + 0.25 * bit) / 8
+        expected[f"mbb_b{bit}_up_ns"] = 0.5 * bit - 2
+        expected[f"mbb_b{bit}_down_ns"] = -2 - 0.25 * bit
+    expected["array_mbb_ns"] = -3.5
     assert set(figures) == set(expected)
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, rel=1e-4, abs=1e-6), name
@@ -152,6 +255,10 @@ def test_post_coupling_known(tmp_path):
     ({"steps": "coupling_steps_garbled.txt"}, "row 3 has 2 values"),
     ({"steps": None}, "no such file"),
     ({"run_log": "run_transient_op.log"}, "transient operating point"),
+    ({"level": None}, "no such file"),
+    ({"level": "coupling_level_two.txt"}, "2 levels, expected 1"),
+    ({"level": "coupling_level_rails.txt"}, "outside the rails"),
+    ({"wave": "coupling_wave_short_fall.txt"}, "b5_off, down: does not fall to 0.825 V"),
 ])
 def test_post_coupling_fails_on_bad_input(tmp_path, files, message):
     done, figures = run_post("helm.post_coupling", place(tmp_path, **files))

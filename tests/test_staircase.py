@@ -168,7 +168,7 @@ def test_run_splits_the_curves_by_range(tmp_path, monkeypatch):
         return 0
 
     monkeypatch.setattr(subprocess, "call", fake_call)
-    curves = staircase.run(tmp_path / "run", "t", "* head", "* body", "env.inc", (0, 1))
+    curves = staircase.run(tmp_path / "run", "t", "* head", "* body", "env.inc", (0, 1), print)
     assert set(curves) == {0, 1}
     assert np.allclose(curves[0], (np.arange(128) - 64) * 1e-6, rtol=1e-10, atol=0)
     assert np.allclose(curves[1], (np.arange(128) - 64) * 5e-6, rtol=1e-10, atol=0)
@@ -183,7 +183,7 @@ def test_run_refuses_a_failed_ngspice_and_a_transient_operating_point(tmp_path, 
 
     monkeypatch.setattr(subprocess, "call", failing)
     with pytest.raises(StaircaseError, match="exited 1"):
-        staircase.run(tmp_path / "a", "t", "* head", "* body", "env.inc", (0,))
+        staircase.run_once(tmp_path / "a", "t", "* head", "* body", "env.inc", (0,), staircase.EDGE)
 
     def fallback(command, cwd, stdout, stderr):
         write(cwd / "staircase.txt", table(schedule))
@@ -192,14 +192,68 @@ def test_run_refuses_a_failed_ngspice_and_a_transient_operating_point(tmp_path, 
 
     monkeypatch.setattr(subprocess, "call", fallback)
     with pytest.raises(StaircaseError, match="transient operating point"):
-        staircase.run(tmp_path / "b", "t", "* head", "* body", "env.inc", (0,))
+        staircase.run_once(tmp_path / "b", "t", "* head", "* body", "env.inc", (0,), staircase.EDGE)
+
+
+def edge_of(deck):
+    """The edge of the first b0 step in a staircase deck (b0 rises at the start of hold 1)."""
+    for line in deck.splitlines():
+        if line.startswith("+ 0 {0*vdd} "):
+            fields = line.split()
+            return float(fields[5]) - float(fields[3])
+    raise AssertionError("no b0 source in the deck")
+
+
+def test_run_tries_again_with_the_retry_edge_and_says_so(tmp_path, monkeypatch):
+    schedule = staircase.schedule_for((0,))
+    decks = []
+
+    def first_fails(command, cwd, stdout, stderr):
+        decks.append(open(command[-1]).read())
+        if len(decks) == 1:
+            stdout.write("doAnalyses: TRAN:  Timestep too small\n")
+            return 1
+        write(cwd / "staircase.txt", table(schedule))
+        return 0
+
+    monkeypatch.setattr(subprocess, "call", first_fails)
+    said = []
+    curves = staircase.run(tmp_path / "r", "t", "* head", "* body", "env.inc", (0,), said.append)
+    assert np.allclose(curves[0], (np.arange(128) - 64) * 1e-6, rtol=1e-10, atol=0)
+    assert [round(edge_of(deck) * 1e9, 6) for deck in decks] == [10.0, 2.0]
+    assert len(said) == 1 and "exited 1" in said[0] and "2 ns edges" in said[0]
+    assert (tmp_path / "r" / "retry" / "run.sp").is_file()
+
+
+def test_run_gives_up_when_the_retry_fails_too(tmp_path, monkeypatch):
+    def failing(command, cwd, stdout, stderr):
+        return 1
+
+    monkeypatch.setattr(subprocess, "call", failing)
+    said = []
+    with pytest.raises(StaircaseError, match="retry"):
+        staircase.run(tmp_path / "f", "t", "* head", "* body", "env.inc", (0,), said.append)
+    assert len(said) == 1
+
+
+def test_a_run_that_works_first_time_says_nothing(tmp_path, monkeypatch):
+    schedule = staircase.schedule_for((0,))
+
+    def fine(command, cwd, stdout, stderr):
+        write(cwd / "staircase.txt", table(schedule))
+        return 0
+
+    monkeypatch.setattr(subprocess, "call", fine)
+    said = []
+    staircase.run(tmp_path / "o", "t", "* head", "* body", "env.inc", (0,), said.append)
+    assert said == [] and not (tmp_path / "o" / "retry").exists()
 
 
 def test_model_bench_runs_each_range_alone_with_two_jobs(tmp_path, monkeypatch):
     from helm import model_bench
     calls = []
 
-    def fake_run(folder, title, head, body, environment, ranges):
+    def fake_run(folder, title, head, body, environment, ranges, log):
         calls.append((folder.name, ranges))
         return {level: np.full(128, (level + 1) * 1e-6) for level in ranges}
 
@@ -218,7 +272,7 @@ def test_model_bench_runs_each_range_alone_with_two_jobs(tmp_path, monkeypatch):
 def test_model_bench_sweeps_where_a_range_fails(tmp_path, monkeypatch):
     from helm import model_bench
 
-    def fake_run(folder, title, head, body, environment, ranges):
+    def fake_run(folder, title, head, body, environment, ranges, log):
         if ranges == (1,):
             raise StaircaseError("not settled at the end of 1 holds: range 1 code 3")
         return {0: np.zeros(128)}
