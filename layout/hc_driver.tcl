@@ -1,15 +1,16 @@
 # hc_driver: make-before-break bit driver, 14.0 um wide for the array's driver row
 #
-# Rows, bottom to top: vss tie strip; the inverter NMOS (M9 and the four 2 um fingers of M11 in one
-# five-finger device | M18, M20); the NOR NMOS (M6 M5, M7 | M2 | M16, M15 M14); n-well edge; the NOR
+# Rows, bottom to top: vss tie strip; the inverter NMOS (M9, 2 um, at the outer edge, then M11 in
+# four fingers of 3 um | M18, M20); the NOR NMOS (M6 M5, M7 | M2 | M16, M15 M14); n-well edge; the NOR
 # PMOS (M4 M3 | M1 | M12 M13); the inverter PMOS (M8, and M10 in four 4 um fingers | M17, M19); vdd
 # tie strip. The off half is the on half mirrored about x = 7.0, M1 and M2 stand on the axis. Each
 # NOR gate's PMOS sits over its NMOS and the two share a poly gate across the well edge, so their
 # channel holds only the NOR's own nets and its inputs. The inverters' NMOS and PMOS, at the outer
-# sides, meet through the free ends of the NOR rows. The line inverters (16 um PMOS, 8 um NMOS, for
-# the partner line's coupling: xschem/hc_driver.sch) reach in towards the axis, so the NOR rows'
+# sides, meet through the free ends of the NOR rows. The line inverters (16 um PMOS, 12 um NMOS,
+# for the partner line's coupling: xschem/hc_driver.sch) reach in towards the axis, so the NOR rows'
 # sources go to the rails along one Metal1 line under the NOR NMOS (to M2's source, vss) and one
-# over the NOR PMOS (to M1's source, vdd).
+# over the NOR PMOS (to M1's source, vdd). The line NMOS fingers are 3 um tall rather than 2 so
+# that the row keeps its length; M11's gate bar runs over M9 to the on_m line at the outer edge.
 
 file mkdir build/layout/hc_driver.work
 cd build/layout/hc_driver.work
@@ -23,7 +24,8 @@ proc device {type w l nf topc botc} {
         topc $topc botc $botc viasrc 0 viadrn 0 viagate 0 doports 0]
 }
 # w is the width of one finger
-set inv_n  [device sg13_hv_nmos 2 0.6 5 1 0]
+set mid_n  [device sg13_hv_nmos 2 0.6 1 1 0]
+set out_n  [device sg13_hv_nmos 3 0.6 4 1 0]
 set nor_n  [device sg13_hv_nmos 1 0.6 2 0 0]
 set tie_n  [device sg13_hv_nmos 0.5 0.6 1 0 0]
 set bit_n  [device sg13_hv_nmos 1 0.6 1 0 0]
@@ -72,21 +74,25 @@ set y_on 7.8
 set y_off 8.25
 
 proc half {feedback_y input_end} {
-    global inv_n nor_n tie_n nor_p mid_p out_p height y1 y2 y3
-    # inverter NMOS, diffusion 1.3 to 3.3 and 0.57 to 5.77 across: M9 (gate from the NOR) then
-    # the four fingers of M11, drains on_m, on, on; sources to the vss strip
-    place $inv_n 3.17 2.395
+    global mid_n out_n nor_n tie_n nor_p mid_p out_p height y1 y2 y3
+    # inverter NMOS: M9 (gate from the NOR, 2 um), diffusion 1.3 to 3.3 and 0.57 to 1.85 across,
+    # drain on_m at the outer edge; then M11 in four fingers of 3 um, diffusion 1.03 to 4.03 (the
+    # HV channel 0.43 um from the vss tie) and 2.06 to 6.28 across, sources at 2.21, 4.17 and 6.13,
+    # drains (on) at 3.19 and 5.15. All the sources straight down to the vss strip
+    place $mid_n 1.21 2.395
+    place $out_n 4.17 2.625
     rect metal1 1.57 0.6 1.83 1.4
-    rect metal1 3.53 0.6 3.79 1.4
-    rect metal1 5.49 0.6 5.75 1.4
+    rect metal1 2.08 0.6 2.34 1.2
+    rect metal1 4.04 0.6 4.30 1.2
+    rect metal1 6.0 0.6 6.26 1.2
     # NOR NMOS, diffusion 5.0 to 6.0: M6 (gate off) and M5 (gate b) about their shared drain,
     # then the tie M7 (gate b); sources joined under the row, and along it to the source of M2
     # on the axis, which goes down to the vss strip
     place $nor_n 3.35 5.5
     place $tie_n 5.42 5.25
-    rect metal1 2.24 4.5 2.5 5.1
-    rect metal1 4.2 4.5 4.46 5.1
-    rect metal1 4.8 4.5 5.06 5.1
+    rect metal1 2.24 4.51 2.5 5.1
+    rect metal1 4.2 4.51 4.46 5.1
+    rect metal1 4.8 4.51 5.06 5.1
     # NOR PMOS, diffusion 8.6 to 12.6: M4 (gate off) over M6 and M3 (gate b) over M5
     place $nor_p 3.35 10.6
     # inverter PMOS, diffusion 14.1 to 18.1: M8 4 um, M10 four fingers of 4 um (2.1 to 5.92
@@ -132,28 +138,24 @@ proc half {feedback_y input_end} {
     via 2.91 $feedback_y
 
     # on_m: drain of M9 and drain of M8 on a Metal1 line at the outer edge, to the gate bars of
-    # M11 (above the row) and of M10 (below it)
+    # M11 (above the row, over the gate of M9) and of M10 (below it)
     rect metal1 0.2 2.0 0.85 2.3
     rect metal1 0.2 2.0 0.4 16.3
     rect metal1 0.2 16.0 0.9 16.3
-    rect metal1 1.91 3.44 5.41 3.6
-    rect metal1 1.91 3.44 2.11 4.3
-    rect metal1 0.2 4.1 2.11 4.3
+    rect metal1 0.2 4.17 5.92 4.33
     rect metal1 2.46 13.8 5.56 13.96
     rect metal1 2.46 12.95 2.66 13.96
     rect metal1 0.2 12.95 2.66 13.15
 
     # on: drains of M11 and drains of M10 on Metal2, past the NOR rows at x = 1.85, and up to the
     # top edge as the pin
-    via 2.68 2.6
-    via 4.64 2.6
+    via 3.19 2.6
+    via 5.15 2.6
     via 3.13 15.0
     via 4.89 15.0
-    rect metal2 2.57 2.45 4.75 2.75
+    rect metal2 1.74 2.45 5.26 2.75
     rect metal2 3.02 14.85 5.0 15.15
-    rect metal2 2.57 2.45 2.79 4.1
-    rect metal2 1.74 3.88 2.79 4.1
-    rect metal2 1.74 3.88 1.96 13.12
+    rect metal2 1.74 2.45 1.96 13.12
     rect metal2 1.74 12.9 3.24 13.12
     rect metal2 3.02 12.9 3.24 $height
 }
@@ -173,10 +175,12 @@ rect poly 6.75 5.9 7.25 8.7
 polycontact 7.0 $y3
 rect metal1 7.41 5.9 7.57 8.7
 rect metal1 6.38 0.6 6.64 5.1
+# and joined to the last source of M11 beside it
+rect metal1 6.26 0.6 6.38 3.96
 rect metal1 6.43 10.5 6.69 20.85
 # the NOR NMOS sources of both halves to the source of M2 (vss), the NOR PMOS sources of both
 # halves to the source of M1 (vdd)
-rect metal1 2.24 4.5 11.76 4.75
+rect metal1 2.24 4.51 11.76 4.75
 rect metal1 4.1 12.3 9.9 12.6
 
 # fed-back lines: on from its Metal2 column to the gates of M13 and M15, off likewise to M4 and M6
@@ -215,7 +219,7 @@ foreach {name layer x1 y1 x2 y2} [list \
 
 # device cells named after the block and kept here; the block one level up
 set cells {}
-foreach cell [list $inv_n $nor_n $tie_n $bit_n $nor_p $bit_p $mid_p $out_p] {
+foreach cell [list $mid_n $out_n $nor_n $tie_n $bit_n $nor_p $bit_p $mid_p $out_p] {
     cellname rename $cell hc_driver_$cell
     lappend cells hc_driver_$cell
 }

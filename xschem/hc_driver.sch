@@ -148,10 +148,10 @@ C {devices/lab_pin.sym} 380 -400 0 0 {name=l38 lab=on_m}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l39 lab=on}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l40 lab=vdd}
 
-T {on line NMOS 8 um: holds the falling line down against its rising partner, so the switch that should make is not late} 360 -260 0 0 0.15 0.15 {}
+T {on line NMOS 12 um: half the line's 1.1 pF is to the off line (0.51 pF); at 8 um the rising partner pulled the falling line back above the switch's conduction level (tt, ff_hot), at 12 um it stays below at every corner, so the switch that should make is not late} 360 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -200 0 0 {name=M11
 l=0.6u
-w=8u
+w=12u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -271,10 +271,10 @@ C {devices/lab_pin.sym} 380 200 0 0 {name=l74 lab=off_m}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l75 lab=off}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l76 lab=vdd}
 
-T {off line NMOS 8 um: as M11} 360 340 0 0 0.15 0.15 {}
+T {off line NMOS 12 um: as M11} 360 340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=M20
 l=0.6u
-w=8u
+w=12u
 ng=1
 m=1
 model=sg13_hv_nmos
