@@ -15,11 +15,11 @@ transient that ngspice ended early raise StaircaseError. run() then runs the sta
 with RETRY_EDGE and says so in its log; where that fails too, the bench sweeps instead.
 
 The edge sets the cost. After each edge ngspice starts again from a tenth of the edge's last step
-and doubles it up to TMAX, so a 10 ns ramp leaves fewer steps to double than a 2 ns one, and the
-staircase takes about a fifth fewer Newton iterations (doc/design-notes.md, "A 10 ns edge for the
-staircase"). With 20 ns ramps and the wider line inverters of hc_driver the transient stopped on
-"timestep too small" inside an edge at tt, so the edge stays at 10 ns, and 2 ns, the edge of the
-other benches, is the retry.
+and doubles it up to TMAX, so a longer ramp leaves fewer steps to double. With the drawn hc_driver
+(16/12 um line inverters) 5 ns ramps take a sixth fewer Newton iterations than 2 ns ones, while
+10 ns ramps stopped on "timestep too small" inside an edge at tt and ss_cold, where a longer step
+across a bit flip takes Newton too far (doc/design-notes.md, "A 5 ns edge for the staircase"). So
+the edge is 5 ns, and 2 ns, the edge of the other benches, is the retry.
 """
 
 import subprocess
@@ -30,7 +30,7 @@ import numpy as np
 from helm import measure, post
 
 HOLD = 10e-6
-EDGE = 10e-9
+EDGE = 5e-9
 RETRY_EDGE = 2e-9
 TMAX = 4e-6
 # the end of a hold against its last point at least SETTLE_GAP earlier

@@ -220,7 +220,7 @@ def test_run_tries_again_with_the_retry_edge_and_says_so(tmp_path, monkeypatch):
     said = []
     curves = staircase.run(tmp_path / "r", "t", "* head", "* body", "env.inc", (0,), said.append)
     assert np.allclose(curves[0], (np.arange(128) - 64) * 1e-6, rtol=1e-10, atol=0)
-    assert [round(edge_of(deck) * 1e9, 6) for deck in decks] == [10.0, 2.0]
+    assert [round(edge_of(deck) * 1e9, 6) for deck in decks] == [5.0, 2.0]
     assert len(said) == 1 and "exited 1" in said[0] and "2 ns edges" in said[0]
     assert (tmp_path / "r" / "retry" / "run.sp").is_file()
 

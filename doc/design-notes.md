@@ -788,3 +788,108 @@ and a stronger line NMOS holds the falling line down against its rising partner,
 bounce that made the slow edge. Whether it holds in the array, where each line also couples to the
 next bit's line, what it costs the staircase, and the larger cell are still to be measured; a
 shield between the lines of a pair would remove the cause instead.
+The next section measures it in the array and draws the cure.
+
+## The driver sized against its partner, in the array
+
+The array's own waveforms now give the make before break (the coupling bench, row array_mbb in
+signoff/core.toml; helm/post_coupling.py). The bench ramps the gate of one probe switch, biased as
+on the driver's bench (source at 2.0 V, drain at the level of x), from 1.2 V to 0.3 V over the
+transient and takes the gate voltage at which it carries the unit current as the conduction level
+(0.75107 V at tt against the driver bench's DC sweep, 0.75113 V). For each bit and both steps the
+make is the last time the falling line passes that level, so a line that its rising partner pulls
+back above it has not made yet, and the break is the first time the rising line passes it. The
+row reads the worst of the 14 edges.
+
+Sizes were first tried on copies of the coupling bench's extracted array with the driver's device
+widths edited in the netlist (the drawn wiring kept; not drawn, not in the product), four corners,
+make taken at the first pass:
+
+| hc_driver sizes (feedback PMOS M4, M13; line PMOS M10, M19 / NMOS M11, M20) | make before break, worst of 14 edges (ns), tt / ss_cold / ss_hot / ff_hot | slowest line edge in the array (ns) | vbp kick (mV) |
+|---|---|---|---|
+| as drawn before (4 um; 12/4 um) | -1.57 / -0.89 / -1.69 / -1.79, 14, 2, 3 and 14 edges of 14 break first | 6.64 (ss_hot) | 0.91 to 1.07 |
+| 1 um; 16/8 um | +0.61 / +0.73 / +1.01 / +0.53 | 4.32 | 1.06 to 1.26 |
+| 1 um; 16/12 um | +0.68 / +0.78 / +1.09 / +0.61 | 4.04 | 1.10 to 1.31 |
+| 2 um; 16/8 um | +0.51 / +0.63 / +0.87 / +0.42 | 4.34 | 1.07 to 1.25 |
+| 1 um; 12/8 um | +0.71 / +0.84 / +1.18 / +0.61 | 5.44 | 1.07 to 1.26 |
+| 1 um; 12/4 um | -1.29 / +0.68 / +0.91 / -1.57 | 6.44 | 0.96 to 1.14 |
+| 4 um; 16/8 um | +0.45 / +0.58 / +0.78 / +0.37 | 4.36 | 1.07 to 1.24 |
+
+The line NMOS is what cures it: it holds the falling line down while its partner rises through
+0.51 pF, and a wider line PMOS keeps the edges within the 5 ns budget. The weaker feedback PMOS
+adds little once the NMOS is wide, and would have meant redrawing both NOR gates, so the drawn
+driver kept its NOR and took 16/8 um line inverters first (a helper's redrawing, in the same 14.0 x
+22.02 um). In the drawn array the first pass then led at every corner but ff_hot's b6 (-0.52 ns),
+and with the make taken at the last pass tt failed too (-0.41 ns at tt, -0.66 ns at ff_hot): the
+rising partner pulled 10 of 14 falling lines at tt and 11 at ff_hot back above the conduction
+level, up to 0.885 V and 1.23 V, for about a nanosecond after they had passed it. Edited copies of
+that drawn array gave, with the make at the last pass:
+
+| Line PMOS / NMOS | array_mbb (ns), tt / ss_cold / ss_hot / ff_hot | edges that re-cross | slowest line edge (ns) |
+|---|---|---|---|
+| 16 / 8 um (drawn) | -0.41 / +0.57 / +0.78 / -0.66 | 10, 0, 0, 11 | 4.32 |
+| 12 / 8 um | +0.57 / +0.71 / +0.97 / -0.27 | 0, 0, 0, 7 | |
+| 12 / 12 um | +0.63 / +0.73 / +1.03 / +0.54 | none | 5.11 |
+| 16 / 12 um | +0.53 / +0.63 / +0.87 / +0.46 | none | 4.02 |
+| 16 / 16 um | +0.58 / +0.65 / +0.92 / +0.52 | none | 3.90 |
+| 10 / 10 um | +0.69 / +0.82 / +1.16 / +0.59 | none | 6.09 |
+| 12 / 16 um | +0.66 / +0.75 / +1.06 / +0.58 | none | 5.00 |
+
+16/12 um is the smallest change that holds every falling line below the level at all four corners
+with the edges well within 5 ns, and it was drawn (M11 and M20 as four 3 um fingers beside a
+separate M9).
+
+Every sizing that makes before it breaks raises the kicks on vbp and rep a little: for about half
+a nanosecond both switches of a unit conduct and both lines are low together, and their
+common-mode dip couples into vbp and rep as the lines' common-mode rise did before. vbp's kick
+went from 0.91-1.07 mV to 1.07-1.31 mV, rep's from 2.66-2.96 mV to about 3.0-3.5 mV. Both rows
+stay pending for the layout's shields and the balance of each pair's coupling onto vbp (R7-1).
+
+## A 5 ns edge for the staircase
+
+After each edge's end ngspice starts again from a tenth of the edge's last step and doubles the
+step up to tmax, so the edge sets how many points a hold takes. The earlier trial of 10 and 20 ns
+edges ("What the drivers cost CI") looked at codes 14 to 34 only and saw 7 % fewer iterations; the
+whole range shows more. Copies of linearity sample 1's staircase at tt (drawn leaves as on
+e22027f, the low range's 128 codes alone, one ngspice each, `rusage all`):
+
+| Deck | Points | Transient iterations | Time (s) | Largest difference from the 2 ns deck |
+|---|---|---|---|---|
+| 2 ns edges (as the bench ran) | 2,743 | 11,206 | 103 | |
+| 10 ns edges | 2,378 | 8,849 | 82 | 4.8e-6 LSB |
+| 20 ns edges | 2,237 | 8,064 | 77 | 5.1e-6 LSB |
+| 20 ns edges, holds of 8 us | 2,172 | 7,938 | 78 | 4.1e-6 LSB |
+| 2 ns edges, codes in Gray order (one bit a step) | 2,731 | 11,002 | 108 | |
+| 2 ns edges, Gray order, holds of 6 us, tmax 2.4 us | 2,639 | 10,818 | 100 | |
+| 2 ns edges, maxord = 1 | 2,680 | 12,074 | 107 | 1.0e-5 LSB |
+| 20 ns edges, maxord = 1 | stopped at 720 us: timestep too small | | | |
+
+Five of these ran at once, so the times carry some contention; the iterations do not. The model
+bench with 20 ns edges (`signoff sim signoff/helm_current.toml model --corner C` on a copy) then
+ran every hold settled at ss_cold, ss_hot and ff_hot, within 3.7e-5 LSB (high range) and 3.9e-6
+LSB (low) of the same decks with 2 ns edges, in 65 to 80 s a range against 90 to 103 s.
+
+With the wider line inverters of the new hc_driver (copies with 16/8 um edited into the
+extraction) the 20 ns staircase stopped with "timestep too small" 6 ns into an edge at tt, at
+codes 48 and 56, steps on which four and three bits turn off at once: a longer step across the flip takes Newton
+too far (the cause in "A staircase in place of the DC sweep"). 10 ns passed there at tt (8,155
+iterations against 10,415 with 2 ns) and at ss_cold, ss_hot and ff_hot in both ranges, every hold
+settled. So the staircase's edge was made 10 ns (helm/staircase.py), and a staircase that fails is run
+once more with 2 ns edges, logged, before the bench falls back to sweeping. With the drawn 16/8 um
+driver, the low range at ss_cold took 8,255 iterations and 90 s against 10,681 and 104 s for the
+first drawn driver with 2 ns edges (two decks side by side on an otherwise idle machine): 23 %
+fewer iterations, 14 % less time, since the array now holds 56 more device fingers and 392 more
+equations. Holds of 8 us took 2 % fewer iterations than 10 us (ss_cold and ff_hot, high range)
+and were not taken.
+
+With the final driver (line NMOS of 12 um, "The driver sized against its partner, in the
+array") 10 ns edges stopped with "timestep too small" too: at tt in linearity samples 1 and 2
+(at 560 us and 80 us) and at ss_cold in both ranges (800 and 480 us), where the 2 ns retry ran.
+5 ns edges passed at tt in samples 1 and 2 (17,908 and 17,693 iterations for both ranges, all
+257 holds settled) and at ss_cold, ss_hot and ff_hot in both ranges (8,740 to 9,553 iterations,
+2,521 to 2,553 points a range), within 3.6e-5 LSB (high range) and 4.4e-6 LSB (low) of the same
+decks with 2 ns edges. Side by side on an otherwise idle machine, the low range at ss_cold with
+the final driver took 10,343 iterations, 2,715 points and 107.4 s with 2 ns edges and 8,740
+iterations, 2,553 points and 94.9 s with 5 ns edges: 15 % fewer iterations, 12 % less time. So
+the staircase's edge is 5 ns (helm/staircase.py, EDGE) and the retry keeps 2 ns (RETRY_EDGE);
+the 10 ns figures above are kept as the record of the trial.

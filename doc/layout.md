@@ -12,18 +12,18 @@ scripts overwrite each other's. Nothing under `build/` is committed.
 
 | Cell | Area (um2) | Extracted wiring (fF) | Script |
 |---|---|---|---|
-| hc_array | 23689 | 15276 | layout/hc_array.tcl (reads spice/hc_array_placement.txt) |
+| hc_array | 23689 | 15327 | layout/hc_array.tcl (reads spice/hc_array_placement.txt) |
 | hc_cell | 80 | 25 | layout/hc_cell.tcl |
 | hc_sink | 13669 | 814 | layout/hc_sink.tcl |
 | hc_bias | 6073 | 793 | layout/hc_bias.tcl |
 | hc_inv | 57 | 2 | layout/hc_inv.tcl |
-| hc_driver | 308 | 31 | layout/hc_driver.tcl |
+| hc_driver | 308 | 39 | layout/hc_driver.tcl |
 | hc_amp | 2020 | 140 | layout/hc_amp.tcl |
 | hc_omirror_p | 4576 | 275 | layout/hc_omirror_p.tcl |
 | hc_omirror_n | 8722 | 574 | layout/hc_omirror_n.tcl |
 
 Areas and wiring are from `signoff run signoff/core.toml` on the commit that drew every leaf
-(hc_driver's and hc_array's on the commit that put the drivers in the array). The leaves, with
+(hc_driver's and hc_array's on the commit that drew the driver's 16/12 um line inverters). The leaves, with
 hc_cell and hc_driver inside the array, add up to about 58,800 um2, against the plan's 42,000: the
 array is 23,700 um2 against about 15,000, because every grid row carries 22 row lines and two bias
 tracks between vdd tracks and the driver row takes 2,100 um2 of it, and the sink is 13,700 um2
@@ -123,35 +123,39 @@ the drawn b6 line (4.7 to 9.2 ns, no row reads it), the load for which hc_driver
 
 14.0 x 22.02 um, so that seven fit side by side under the array's 98.6 um. From the bottom: the vss
 strip (Metal1, full width, y 0 to 0.6 um, its substrate tie 0.27 um inside the cell's edges), the
-inverters' NMOS (M9 and the two 2 um fingers of M11 in one three-finger device cell), the NOR NMOS
-(M6 and M5 about their shared drain, the tie M7), the n-well from y = 7.3 um to the top across the
-full width, the NOR PMOS (M4 and M3), the inverters' PMOS (M8, and M10 in two 6 um fingers) and the
-vdd strip (Metal1, full width, y 20.8 to 22.02 um, its n-well tie 0.62 um inside the well). The off
-half is the on half mirrored about x = 7 um; M1 over M2 stand on that axis. Each NOR's PMOS pair
-sits over its NMOS pair on the same poly gates, which cross the well edge, so the channel between
-them holds only the NOR's output, its series node and its bit input on Metal1, and the two fed-back
-lines on Metal2. The inverters stand at the outer sides and reach past the NOR rows on a Metal1
-line at the cell's side edge (on_m) and two Metal2 lines (the NOR output and the line). Pins: b on
-Metal2 (0.22 um wide, centred at x = 6.0 um) from the bottom edge, on and off on Metal2 (0.22 um,
-centred at x = 3.13 and 10.87 um) from the top edge, vdd and vss the strips. The cell draws no
-Metal3 or Metal4, so the array's tracks and buses may run over it. M10, M11, M19 and M20 are drawn
-as fingers, which LVS merges at the schematic's total widths, so the schematic is unchanged.
+inverters' NMOS (M9, 2 um, at the outer edge, and the line NMOS M11 in four fingers of 3 um), the
+NOR NMOS (M6 and M5 about their shared drain, the tie M7), the n-well from y = 7.3 um to the top
+across the full width, the NOR PMOS (M4 and M3), the inverters' PMOS (M8, and the line PMOS M10 in
+four fingers of 4 um) and the vdd strip (Metal1, full width, y 20.8 to 22.02 um, its n-well tie
+0.62 um inside the well). The off half is the on half mirrored about x = 7 um; M1 over M2 stand on
+that axis. Each NOR's PMOS pair sits over its NMOS pair on the same poly gates, which cross the
+well edge, so the channel between them holds only the NOR's output, its series node and its bit
+input on Metal1, and the two fed-back lines on Metal2. The line inverters reach in towards the
+axis, so the NOR rows' sources go to the rails along one Metal1 line under the NOR NMOS (to M2's
+source, vss) and one over the NOR PMOS (to M1's source, vdd); M11's gate bar runs over M9 to the
+on_m line at the cell's side edge. The line NMOS fingers are 3 um tall rather than 2 so that the
+row keeps its length within the half. Pins: b on Metal2 (0.22 um wide, centred at x = 6.0 um) from
+the bottom edge, on and off on Metal2 (0.22 um, centred at x = 3.13 and 10.87 um) from the top
+edge, vdd and vss the strips. The cell draws no Metal3 or Metal4, so the array's tracks and buses
+may run over it. The fingers of M10, M11, M19 and M20 are merged by LVS at the schematic's total
+widths.
 
-`signoff run signoff/core.toml` on the commit that drew it: no DRC violation, 20 devices and 5 ports
-matched, 31.3 fF of wiring, and the driver rows on the extracted cell (the schematic's figures from
-`signoff sim` with `--schematic` beside them):
+The line inverters were first 12/4 um, then 16/8 um and are now 16/12 um, each a redrawing of the
+same cell outline, against the coupling between the two lines of a pair in the array
+(doc/design-notes.md, "The driver sized against its partner, in the array"). `signoff run
+signoff/core.toml` on the commit that drew 16/12 um: no DRC violation, 20 devices and 5 ports
+matched, 38.5 fF of wiring, and on the extracted cell into the drawn b6 load with its partner
+coupling:
 
-| Corner | driver_edge (ns) | schematic | driver_mbb (ns) | schematic |
-|---|---|---|---|---|
-| tt | 2.24 | 2.21 | 0.236 | 0.283 |
-| ss_cold | 2.51 | 2.55 | 0.493 | 0.533 |
-| ff_hot | 2.08 | 2.04 | 0.086 | 0.137 |
-| ss_hot | 3.44 | 3.39 | 0.657 | 0.720 |
+| Corner | inv_edge (ns) | driver_mbb (ns) | array_mbb, in the drawn array (ns) |
+|---|---|---|---|
+| tt | 1.53 | 0.701 | 0.534 |
+| ss_cold | 1.91 | 0.878 | 0.628 |
+| ss_hot | 2.43 | 1.232 | 0.877 |
+| ff_hot | 1.24 | 0.575 | 0.465 |
 
-The make leads the break by 0.04 to 0.06 ns less than on the schematic: the extracted devices drop
-the kit's pre-layout allowance for overlap and fringe capacitance (pre_layout=0) and carry the drawn
-wiring instead. The drawn wiring helps the lead: the same ff_hot run with the wiring capacitors
-taken out of the extracted netlist gives 0.023 ns.
+In the array the lines of a pair now cross at 0.17 to 0.64 V, below the 0.73 to 0.81 V at which a
+switch carries the unit current, and the worst edge is b0's on the 127 -> 0 step at every corner.
 
 ## hc_amp
 
