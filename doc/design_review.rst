@@ -169,7 +169,10 @@ The run or test that shows each one closed is kept in ``doc/review.md``.
      - the rep and vbp rows are met in the layout (rep's stubs shielded, each pair's coupling onto
        vbp balanced); the coupling bench steps 127 -> 0 as well and prints each pair's crossing.
      - ``array_coupling`` in both directions at four corners, with a copy run without the lines'
-       capacitance to rep (``doc/design-notes.md``); rep and vbp stay open in ``signoff/pending``
+       capacitance to rep (``doc/design-notes.md``); with the drawn driver making before it
+       breaks in the array (``array_mbb`` +0.46 to +0.88 ns) both lines are low together for
+       about half a nanosecond and the kicks stay at 1.12 to 1.31 mV on vbp and 2.79 to 3.45 mV on
+       rep (``signoff run signoff/core.toml``); rep and vbp stay open in ``signoff/pending``
    * - R7-2
      - The 2-core CI budget was spent twice: the modes and the macro add 30 to 35 minutes on top
        of a drivers step at 90 to 100 minutes.
@@ -185,8 +188,10 @@ The run or test that shows each one closed is kept in ``doc/review.md``.
      - the candidates' table in ``doc/design-notes.md``: every candidate fell back at every
        point of the DC sweep; the curves now come from a transient staircase with no fallback,
        and hc_driver is drawn in the array (``doc/design-notes.md``, "The bit drivers in the
-       array"), where the coupling between a pair's lines still lets the break come first
-       (``signoff/pending``)
+       array"); sized against the partner line's coupling (line inverters 16/12 um, "The driver
+       sized against its partner, in the array") it makes before it breaks at every corner in
+       the drawn array (``array_mbb`` +0.46 to +0.88 ns) with edges of 1.24 to 2.43 ns, and the
+       staircase keeps working with 5 ns edges (``signoff run signoff/core.toml``)
    * - R7-4
      - The macro's 0.08 mm2 assumed 42,000 um2 of leaves where 56,700 um2 are drawn.
      - medium

@@ -41,12 +41,12 @@ and the two mirrors extracted, "schematic" the whole circuit from the schematics
 
 The runs are:
 
-- signoff: `.ci/run` held to two cores (`taskset -c 0,1`) on a clean clone of e68d3ab, the commit
-  that put hc_driver in the array, whose `signoff run signoff/helm_current.toml` runs every row at
-  tt, ss_cold, ss_hot and ff_hot and the 30 mismatch samples at tt, with every leaf extracted
-  ("extracted leaves"); its time is in doc/review.md, "CI time on 2 cores". The same run on
-  3713a1f, whose driver bench holds the coupling between a pair's lines, gave the same figures in
-  74.6 minutes; the bit driver's rows below are from its core.toml.
+- signoff: `.ci/run` held to two cores (`taskset -c 0,1`) on a clean clone of e261610, whose
+  `signoff run signoff/helm_current.toml` runs every row at tt, ss_cold, ss_hot and ff_hot and the
+  30 mismatch samples at tt, with every leaf extracted ("extracted leaves"), the bit drivers
+  making before they break in the drawn array; green in 77.5 minutes, its times in doc/review.md,
+  "CI time on 2 cores". Earlier runs of the same on e68d3ab and 3713a1f gave the same figures but
+  for the mismatch rows, whose draws follow the order of the extracted devices.
 - signoff, drawn core: the same on the commit that added the drawn core, with only hc_amp and the
   two output mirrors extracted ("extracted core").
 - core: `signoff run signoff/core.toml` in the same CI run, each drawn leaf alone, extracted; the
@@ -65,14 +65,14 @@ The runs are:
 | Range ratio, high over low span | 4.9991 to 4.9993 | extracted leaves | signoff | 4.85 to 5.15 |
 | Halves agreement, low range | -0.082 to -0.069 % | extracted leaves | signoff | +-1 % |
 | Halves agreement, high range | -0.079 to -0.063 % | extracted leaves | signoff | +-1 % |
-| Settling, 0 -> 127, high range, to 0.5 LSB | 238 to 302 ns (worst ss_hot) | extracted leaves | signoff | 500 ns |
-| Settling, 127 -> 0 (stretch row of the project) | 387 to 450 ns (worst ss_hot) | extracted leaves | signoff | 500 ns |
+| Settling, 0 -> 127, high range, to 0.5 LSB | 238 to 301 ns (worst ss_hot) | extracted leaves | signoff | 500 ns |
+| Settling, 127 -> 0 (stretch row of the project) | 386 to 448 ns (worst ss_hot) | extracted leaves | signoff | 500 ns |
 | Power, tt, 3.3 V, 27 C, code 64, high range | 1.69 mW | extracted leaves | signoff | 2.6 mW |
 | Amplifier input resistance at X, code 64, tt | 1706 ohm in both ranges | extracted leaves | signoff | 2000 ohm |
-| Zero-code output, mean -/+ 3 sigma, low range | -0.46 to +0.44 LSB | extracted leaves | signoff | +-1 LSB (stretch +-0.5) |
-| Zero-code output, mean -/+ 3 sigma, high range | -0.35 to +0.34 LSB | extracted leaves | signoff | +-1 LSB (stretch +-0.5) |
-| Worst DNL, 30 samples, low and high range | 0.113 and 0.113 LSB | extracted leaves | signoff | 0.5 LSB |
-| Worst endpoint INL, low range, 30 samples | 0.108 LSB | extracted leaves | signoff | 1 LSB (stretch 0.5) |
+| Zero-code output, mean -/+ 3 sigma, low range | -0.28 to +0.32 LSB | extracted leaves | signoff | +-1 LSB (stretch +-0.5) |
+| Zero-code output, mean -/+ 3 sigma, high range | -0.26 to +0.30 LSB | extracted leaves | signoff | +-1 LSB (stretch +-0.5) |
+| Worst DNL, 30 samples, low and high range | 0.129 and 0.129 LSB | extracted leaves | signoff | 0.5 LSB |
+| Worst endpoint INL, low range, 30 samples | 0.104 LSB | extracted leaves | signoff | 1 LSB (stretch 0.5) |
 | Zero-code output, low range, mean -/+ 3 sigma | -0.42 to +0.43 LSB | extracted core | signoff, drawn core | +-1 LSB |
 | Worst DNL and INL (low), 299 of 300 samples | 0.205 and 0.137 LSB (samples 148 and 209 were solved later, doc/design-notes.md) | extracted core | mismatch300 | 0.5 and 1 LSB |
 | Zero-code output, low and high range, 300 samples | mean + 3 sigma 0.493 and 0.405 LSB; one sample at +0.550 LSB (low) | extracted core | mismatch300 | +-1 LSB (stretch +-0.5) |
@@ -84,33 +84,34 @@ The runs are:
 | Sink output against input at 64 uA | +0.003 to +0.009 % | extracted hc_sink | core | +-0.1 % (own row) |
 | Bias copies and unit against 10 uA and 1 uA | +0.39 to +0.55 % (the reference's 50 Mohm) | extracted hc_bias | core | +-1 % (own row) |
 | Group centroids; zero-code and INL under a 1 % gradient | 0 pitch; 0 and 0 LSB | placement table, checked against extracted hc_array | core | 0.5 pitch; 0.05 LSB (own rows) |
-| Kick on vbp, 0 -> 127 step | 0.91 to 1.07 mV (worst ff_hot), missed at tt and ff_hot (signoff/pending) | extracted hc_array, hc_bias, hc_sink | core | 1 mV (own row, worse step) |
-| Kick on vbp, 127 -> 0 step | 0.87 to 1.01 mV (worst ff_hot), missed at ff_hot (signoff/pending) | extracted hc_array, hc_bias, hc_sink | core | 1 mV (own row, worse step) |
-| Kick on rep, 0 -> 127 step | 2.66 to 2.96 mV, missed (signoff/pending) | extracted hc_array, hc_bias, hc_sink | core | 1 mV (own row, worse step) |
-| Kick on rep, 127 -> 0 step | 2.57 to 2.84 mV, missed (signoff/pending) | extracted hc_array, hc_bias, hc_sink | core | 1 mV (own row, worse step) |
-| Bit driver edge into a drawn steering line | 3.47 to 5.78 ns (worst ss_hot), missed at ss_hot (signoff/pending) | extracted hc_driver, the line's coupling to its partner included | core | 5 ns (own row) |
-| Bit driver's make before break | -0.56 to +0.89 ns, missed at ff_hot; in the drawn array the break comes first on every edge at tt and ff_hot (signoff/pending) | extracted hc_driver, and the extracted array | core | 0 ns (own row) |
+| Kick on vbp, 0 -> 127 step | 1.12 to 1.31 mV (worst ff_hot), missed at every corner (signoff/pending) | extracted hc_array, hc_bias, hc_sink | core | 1 mV (own row, worse step) |
+| Kick on vbp, 127 -> 0 step | 0.97 to 1.14 mV (worst ff_hot), missed at tt and ff_hot (signoff/pending) | extracted hc_array, hc_bias, hc_sink | core | 1 mV (own row, worse step) |
+| Kick on rep, 0 -> 127 step | 3.11 to 3.45 mV, missed (signoff/pending) | extracted hc_array, hc_bias, hc_sink | core | 1 mV (own row, worse step) |
+| Kick on rep, 127 -> 0 step | 2.79 to 3.11 mV, missed (signoff/pending) | extracted hc_array, hc_bias, hc_sink | core | 1 mV (own row, worse step) |
+| Bit driver edge into a drawn steering line | 1.24 to 2.43 ns (worst ss_hot) | extracted hc_driver, the line's coupling to its partner included | core | 5 ns (own row) |
+| Bit driver's make before break, on its bench | +0.58 to +1.23 ns (worst ff_hot) | extracted hc_driver, the line's coupling to its partner included | core | 0 ns (own row) |
+| Make before break of each bit in the drawn array, both steps | +0.47 to +0.88 ns (worst ff_hot, bit 0 on the 127 -> 0 step) | extracted hc_array, hc_bias, hc_sink | core | 0 ns (own row) |
 | b6 against replica mean vdd, code 64, tt | 0.22 uV | rc-extracted hc_array | `make array_ir` | 30 uV (the plan's budget) |
 | Smallest Vds - Vdsat, codes 0, 64, 127, both ranges | 0.108 V (ss_hot), 0.109 V (ss_cold), 0.129 V (ff_hot), 0.171 V (tt) | schematic | oppoints | 0.1 V (the plan's budget, not a row) |
 
 The mismatch rows ran on the extracted leaves, where each drawn device draws its own mismatch, as
 on silicon. Every row also held at the eight crossings beyond the locked corners with the drawn core
 (doc/crossings.md); there the smallest Vds - Vdsat falls to 0.034 V (hc_amp M3 at sf_hot), still in
-saturation. The crossings were not rerun with every leaf drawn. Four rows of the project's own miss
-on the drawn array and stand in signoff/pending with their attempts: the kick on rep, the kick on
-vbp, which passes 1 mV by up to 7 % at tt and ff_hot, and the bit driver's edge and make before
-break, both set by the coupling between the two lines of each pair (doc/design-notes.md).
+saturation. The crossings were not rerun with every leaf drawn. Two rows of the project's own miss
+on the drawn array and stand in signoff/pending with their attempts: the kick on rep and the kick
+on vbp, which passes 1 mV by up to 31 % (doc/design-notes.md).
 
-Each bit of the array is driven by hc_driver (xschem/hc_driver.sch, layout/hc_driver.tcl), meant
-to make before it breaks on both edges: each line is a NOR of the bit (or its complement) and the
+Each bit of the array is driven by hc_driver (xschem/hc_driver.sch, layout/hc_driver.tcl), which
+makes before it breaks on both edges: each line is a NOR of the bit (or its complement) and the
 other line, buffered by two inverters, so a line rises only after its partner has fallen. Seven of
-them stand in the array's driver row. Into a line loaded to ground it makes 0.09 to 0.66 ns before
-it breaks, but half of a drawn line's capacitance is to its partner, and in the drawn array the
-rising partner holds the falling line up: the break comes first on every edge at tt and ff_hot,
-and the slower edge reaches 5.5 to 5.8 ns at ss_hot (signoff/pending: core:spec:driver_mbb,
-core:spec:inv_edge; doc/design-notes.md). Even so, against the first inverter pairs it took vbp's
-kick on the 127 -> 0 step from 3.38 to 1.01 mV at worst, and vbpc's from 128 to 15 mV
-(`signoff run signoff/core.toml`).
+them stand in the array's driver row. Half of a drawn line's capacitance is to its partner, whose
+rising edge holds the falling line up, so the line inverters are sized against that coupling
+(16 um PMOS, 12 um NMOS): in the drawn array each bit's new switch conducts 0.47 to 0.88 ns before
+the old one lets go, on both steps at every corner, and the slower edge into the MSB's line takes
+1.24 to 2.43 ns (`signoff run signoff/core.toml`; doc/design-notes.md, "The driver sized against
+its partner, in the array"). The kicks on rep and vbp stay over 1 mV: while both switches conduct,
+both lines of a pair are low together and their common-mode dip couples into both nodes; the
+shield that would stop it is in the layout (signoff/pending, R7-1).
 
 The Verilog-A model (model/helm_current.va, compiled with OpenVAF) is
 
@@ -123,7 +124,8 @@ sink's current for 64 bench units, the gains, offset and output conductance from
 output mirrors), then runs the model and the whole transistor circuit over the 128 codes of both
 ranges and compares them; its log names the block run behind each parameter. The transistor
 curves of the model and linearity benches come from a transient staircase (helm/staircase.py):
-each code is held for 10 us behind the bench's 2 ns pin edges, and the end of each hold, judged
+each code is held for 10 us behind 5 ns pin edges (2 ns, the other benches' edge, if a
+staircase fails once), and the end of each hold, judged
 settled, is the DC solution at that code within 2.1e-5 LSB of a DC sweep. A DC sweep of this circuit
 restarts from zero at a fifth of its codes at tt and at every code at ss_cold, because the kit's
 device model does not limit Newton's steps across a bit flip; the staircase's short steps at each

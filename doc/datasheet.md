@@ -13,9 +13,9 @@ supply of 3.0 to 3.6 V at -40 to 85 C.
 
 - 7-bit code, zero at code 64, both polarities from one output pin
 - 1 uA or 5 uA LSB, range ratio 5.000 +- 0.001 over the corners
-- DNL 0.11 LSB and endpoint INL 0.11 LSB at worst over 30 mismatch samples (0.21 and 0.14 LSB
+- DNL 0.13 LSB and endpoint INL 0.11 LSB at worst over 30 mismatch samples (0.21 and 0.14 LSB
   over 299 before the drivers changed)
-- settles to 0.5 LSB within 302 ns (0 -> 127) and 450 ns (127 -> 0) at the worst corner, high range
+- settles to 0.5 LSB within 301 ns (0 -> 127) and 448 ns (127 -> 0) at the worst corner, high range
   (run spec; Electrical characteristics below)
 - 1.69 mW at 3.3 V, 27 C
 - a Verilog-A model (model/helm_current.va) within 0.01 LSB of the transistors at every corner
@@ -66,9 +66,10 @@ range inverter, the steering switches of the array, the range switches of the mi
 reference switch of hc_bias take a rail-to-rail gate swing, so at 3.6 V they stand 0.3 V above that
 rating. Each of them
 is drawn at or above L = 0.6 um (NMOS) and 0.5 um (PMOS) (the device list is in doc/review.md,
-DR-9). On each code step the array's steering lines also dip 0.68 to 0.92 V below ground for about
-a nanosecond, pushed by their partner lines (doc/design-notes.md, "The bit drivers in the array"),
-so a switch's gate then stands that much further from its n-well. No lifetime figure at 3.6 V was
+DR-9). On each code step the array's steering lines also dip 0.57 to 0.81 V below ground for about
+a nanosecond, pushed by their partner lines (waveforms of the coupling bench in run core, ss_cold
+to ff_hot; doc/design-notes.md, "The bit drivers in the array"), so a switch's gate then stands
+that much further from its n-well. No lifetime figure at 3.6 V was
 simulated or measured here.
 
 The figures below were taken in the benches' common environment (benches/environment.inc): the
@@ -82,7 +83,7 @@ each code and range pin is driven through 1 kohm; iout feeds the summing node, a
 
 | Run | Command | What ran |
 |---|---|---|
-| spec | `.ci/run` held to two cores on a clean clone of e68d3ab, the commit that put hc_driver in the array (whole `signoff run signoff/helm_current.toml`) | the whole circuit at tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), and 30 mismatch samples at tt, with every leaf extracted from its layout (capacitance only) ("extracted leaves"). Figures marked "extracted core" come from the same run on commit d832fa9, with only hc_amp and both mirrors extracted |
+| spec | `.ci/run` held to two cores on a clean clone of e261610, with the bit drivers making before they break in the drawn array (whole `signoff run signoff/helm_current.toml`) | the whole circuit at tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), and 30 mismatch samples at tt, with every leaf extracted from its layout (capacitance only) ("extracted leaves"). Figures marked "extracted core" come from the same run on commit d832fa9, with only hc_amp and both mirrors extracted |
 | model | the model bench inside spec (helm/model_bench.py), and so inside the same CI run | block runs for the parameters (their leaves extracted), then the Verilog-A model and the extracted leaves over 128 codes in both ranges at the four corners |
 | core | `signoff run signoff/core.toml` in the same CI run | each drawn leaf alone, extracted, at the four corners |
 | compliance | `make compliance JOBS=3`, before the leaves were drawn | the extracted core at the four corners, output node and supply swept |
@@ -104,17 +105,17 @@ says so. LSB is 1 uA (low range) or 5 uA (high range); span is 127 LSB.
 | Halves agreement, low range | positive over negative half endpoint gain, less one | -0.082 | -0.079 | -0.069 % | +-1 % | spec, transfer, extracted leaves |
 | Halves agreement, high range | same | -0.079 | -0.075 | -0.063 % | +-1 % | spec, transfer, extracted leaves |
 | Zero-code output, nominal | code 64, both ranges, no mismatch | -0.025 | +0.001 | +0.002 LSB | | spec, transfer, extracted leaves |
-| Zero-code output, low range | code 64, mean -/+ 3 sigma of 30 samples, tt | -0.458 | | +0.440 LSB | +-1 LSB (stretch +-0.5) | spec, linearity, extracted leaves |
-| Zero-code output, high range | same | -0.350 | | +0.340 LSB | +-1 LSB (stretch +-0.5) | spec, linearity, extracted leaves |
+| Zero-code output, low range | code 64, mean -/+ 3 sigma of 30 samples, tt | -0.280 | | +0.317 LSB | +-1 LSB (stretch +-0.5) | spec, linearity, extracted leaves |
+| Zero-code output, high range | same | -0.259 | | +0.303 LSB | +-1 LSB (stretch +-0.5) | spec, linearity, extracted leaves |
 | Zero-code output, low range, 300 samples | code 64, tt; mean 0.019, sigma 0.158 LSB | -0.455 (mean - 3 sigma) | | +0.493 (mean + 3 sigma) LSB | (stretch +-0.5) | mismatch300, extracted core |
 | Zero-code output, high range, 300 samples | code 64, tt; mean 0.011, sigma 0.132 LSB | -0.384 | | +0.405 LSB | (stretch +-0.5) | mismatch300, extracted core |
 | DNL, worst of all codes, 299 samples | each range, tt | 0.011 | 0.063 (mean) | 0.205 LSB | 0.5 LSB | mismatch300, extracted core |
 | Endpoint INL, worst of all codes, 299 samples | low range, tt | 0.027 | 0.067 (mean) | 0.137 LSB | 1 LSB (stretch 0.5) | mismatch300, extracted core |
-| DNL, worst of all codes | 30 samples at tt, each range | 0.028 | 0.062 (median) | 0.113 LSB | 0.5 LSB | spec, linearity, extracted leaves |
-| Endpoint INL, worst of all codes, low range | 30 samples at tt | 0.033 | 0.066 (median) | 0.108 LSB | 1 LSB (stretch 0.5) | spec, linearity, extracted leaves |
-| Endpoint INL, high range | 30 samples at tt | | | 0.110 LSB | | spec, linearity, extracted leaves |
-| Settling, 0 -> 127 | high range, to 0.5 LSB | 238 | 256 | 302 ns | 500 ns | spec, settle, extracted leaves |
-| Settling, 127 -> 0 | high range, to 0.5 LSB | 387 | 392 | 450 ns | 500 ns (the project's own stretch row) | spec, settle, extracted leaves |
+| DNL, worst of all codes | 30 samples at tt, each range | 0.016 | 0.063 (median) | 0.129 LSB | 0.5 LSB | spec, linearity, extracted leaves |
+| Endpoint INL, worst of all codes, low range | 30 samples at tt | 0.033 | 0.068 (median) | 0.104 LSB | 1 LSB (stretch 0.5) | spec, linearity, extracted leaves |
+| Endpoint INL, high range | 30 samples at tt | 0.030 | 0.070 (median) | 0.111 LSB | | spec, linearity, extracted leaves |
+| Settling, 0 -> 127 | high range, to 0.5 LSB | 238 | 255 | 301 ns | 500 ns | spec, settle, extracted leaves |
+| Settling, 127 -> 0 | high range, to 0.5 LSB | 386 | 391 | 448 ns | 500 ns (the project's own stretch row) | spec, settle, extracted leaves |
 | Supply power | code 64, high range, tt, 3.3 V, 27 C | | 1.69 | | 2.6 mW | spec, power, extracted leaves |
 | Amplifier input resistance at X | code 64, tt, both ranges | | 1706 | | 2000 ohm | spec, amp_ri, extracted leaves |
 | Output coefficient, code 0 | slope of I_out against V(iout) at vmid +- 0.1 V, both ranges | 0.213 | 0.229 | 0.243 % of span / V | | compliance, extracted core |
@@ -259,16 +260,15 @@ um2, hc_inv 57 um2; about 58,800 um2 of leaves before the macro's wiring.
 
 ## Open items
 
-- On a 0 -> 127 step the replica bus rep moves 2.66 to 2.96 mV for a few nanoseconds (2.57 to
-  2.84 mV on 127 -> 0), against the design's 1 mV, and the bias line vbp 0.91 to 1.07 mV (0.87 to
-  1.01 mV), just over 1 mV at tt and ff_hot (signoff/pending: core:spec:array_rep_kick,
-  core:spec:array_vbp_kick). The code current 500 ns after either step is within 0.021 LSB of its
-  final value.
-- The bit drivers (hc_driver) are meant to turn each unit's new switch on before the old one
-  turns off. Half of a steering line's capacitance is to its partner, and in the drawn array the
-  old switch turns off 0.5 to 1.9 ns first on every edge at tt and ff_hot; the slower edge into
-  the MSB's line reaches 5.8 ns at ss_hot against the design's 5 ns (signoff/pending:
-  core:spec:driver_mbb, core:spec:inv_edge). The kicks above are what this costs.
+- On a 0 -> 127 step the replica bus rep moves 3.11 to 3.45 mV for a few nanoseconds (2.79 to
+  3.11 mV on 127 -> 0), against the design's 1 mV, and the bias line vbp 1.12 to 1.31 mV (0.97 to
+  1.14 mV) (run core; signoff/pending: core:spec:array_rep_kick, core:spec:array_vbp_kick). The bit
+  drivers now turn each unit's new switch on 0.47 to 0.88 ns before the old one turns off, at
+  every corner and on both edges, so for that time both switches of a unit conduct and both lines
+  of a pair are low together; half of a line's wiring is to its partner, and the pair's
+  common-mode dip couples into rep and vbp. What is left is in the layout: a shield between the
+  lines of a pair and rep's stubs shielded where they cross the steering band. The code current
+  500 ns after either step is within 0.016 to 0.021 LSB of its final value.
 - At three crossings the smallest Vds - Vdsat is below the design's 0.1 V budget
   (signoff/pending: headroom_crossings). The crossings were not rerun on the drawn leaves.
 - A DC sweep of the whole circuit falls back to gmin stepping at a fifth of its codes at tt and at

@@ -72,14 +72,14 @@ ngspice thread):
 | Configuration | Bench | Runs | Wall (s) | Sum of runs (s) |
 |---|---|---|---|---|
 | core | array_coupling | 4 | 390 | 483 |
-| core | array_block | 4 | 140 | 188 |
+| core | array_block | 4 | 140 | 188 | 56 / 99 |
 | core | the other seven block benches and placement | 32 | under 3 each | about 20 |
-| helm_current | linearity (30 samples, tt) | 30 | 1994 | 10391 |
-| helm_current | model | 4 | 854 | 1698 |
-| helm_current | settle | 4 | 219 | 327 |
-| helm_current | transfer | 4 | 45 | 148 |
-| helm_current | power | 1 | 30 | 30 |
-| helm_current | amp_ri | 1 | 11 | 11 |
+| helm_current | linearity (30 samples, tt) | 30 | 1994 | 10391 | 2984 / 5953 |
+| helm_current | model | 4 | 854 | 1698 | 452 / 877 |
+| helm_current | settle | 4 | 219 | 327 | 326 / 639 |
+| helm_current | transfer | 4 | 45 | 148 | 111 / 212 |
+| helm_current | power | 1 | 30 | 30 | 43 / 43 |
+| helm_current | amp_ri | 1 | 11 | 11 | 13 / 13 |
 
 The whole run took 2973 s (49.5 minutes) and 281 CPU-minutes (the user time of `time`): core's
 rows 396 s, helm_current's spec check 2098 s and its two faults 424 s; both configurations ended
@@ -98,27 +98,28 @@ CI's 120-minute limit: the CI time stands in signoff/pending.
 
 `.ci/run` on a clean clone, with the steering folder beside it, an empty HOME and CI=true, held to
 two cores as the documented machine runs it (`taskset -c 0,1 bash .ci/run`, under `/usr/bin/time
--v`), on three commits: 5f7cc66 (the DC sweeps, hc_inv pairs in the array), 30b01aa (the transient
-staircase, hc_inv pairs) and e68d3ab (the staircase, hc_driver in the array, the model bench's
-ranges side by side). Bench times come from the run folders' file times: wall is the first start
+-v`), on four commits: 5f7cc66 (the DC sweeps, hc_inv pairs in the array), 30b01aa (the transient
+staircase, hc_inv pairs), e68d3ab (the staircase, hc_driver in the array, the model bench's
+ranges side by side) and e261610 (hc_driver sized against its partner line, making before it
+breaks in the array; staircase edges of 5 ns). Bench times come from the run folders' file times: wall is the first start
 to the last end, and the sum adds each run's own span, which is its CPU time for a deck (one
 ngspice thread) and about half of it for the model bench (two simulations at once inside it).
 
-| Configuration | Bench | Runs | 5f7cc66 wall / sum (s) | 30b01aa wall / sum (s) | e68d3ab wall / sum (s) |
-|---|---|---|---|---|---|
-| core | array_coupling (both steps) | 4 | 47 / 91 | 38 / 75 | 65 / 122 |
-| core | array_block | 4 | 30 / 56 | 25 / 47 | 41 / 73 |
-| core | amp_block | 4 | 14 / 27 | 13 / 26 | 16 / 24 |
-| core | driver_block | 4 | 11 / 21 (schematic) | 9 / 19 (schematic) | 12 / 24 (extracted) |
-| helm_current | transfer | 4 | 77 / 147 | 77 / 144 | 92 / 171 |
-| helm_current | linearity (30 samples, tt) | 30 | 4966 / 9747 | 2090 / 4163 | 3171 / 6256 |
-| helm_current | settle | 4 | 307 / 409 | 234 / 451 | 433 / 649 |
-| helm_current | power | 1 | 25 / 25 | 22 / 22 | 34 / 34 |
-| helm_current | amp_ri | 1 | 12 / 12 | 12 / 12 | 12 / 12 |
-| helm_current | model | 4 | 1135 / 2255 | 282 / 558 | 472 / 808 |
-| helm_current | spec check, all of the above | | 6367 (47920cf) | 2689 | 3994 |
-| helm_current | faults (both, side by side) | 2 | about 1,370 (47920cf) | 608 | 460 |
-| whole run | `.ci/run` | | about 130 min (projected) | 57.5 min (6228 s of CPU) | 77.7 min (9112 s of CPU) |
+| Configuration | Bench | Runs | 5f7cc66 wall / sum (s) | 30b01aa wall / sum (s) | e68d3ab wall / sum (s) | e261610 wall / sum (s) |
+|---|---|---|---|---|---|---|
+| core | array_coupling (both steps) | 4 | 47 / 91 | 38 / 75 | 65 / 122 | 76 / 147 |
+| core | array_block | 4 | 30 / 56 | 25 / 47 | 41 / 73 | 56 / 99 |
+| core | amp_block | 4 | 14 / 27 | 13 / 26 | 16 / 24 | 19 / 37 |
+| core | driver_block | 4 | 11 / 21 (schematic) | 9 / 19 (schematic) | 12 / 24 (extracted) | 17 / 31 (extracted) |
+| helm_current | transfer | 4 | 77 / 147 | 77 / 144 | 92 / 171 | 111 / 212 |
+| helm_current | linearity (30 samples, tt) | 30 | 4966 / 9747 | 2090 / 4163 | 3171 / 6256 | 2984 / 5953 |
+| helm_current | settle | 4 | 307 / 409 | 234 / 451 | 433 / 649 | 326 / 639 |
+| helm_current | power | 1 | 25 / 25 | 22 / 22 | 34 / 34 | 43 / 43 |
+| helm_current | amp_ri | 1 | 12 / 12 | 12 / 12 | 12 / 12 | 13 / 13 |
+| helm_current | model | 4 | 1135 / 2255 | 282 / 558 | 472 / 808 | 452 / 877 |
+| helm_current | spec check, all of the above | | 6367 (47920cf) | 2689 | 3994 | 3883 |
+| helm_current | faults (both, side by side) | 2 | about 1,370 (47920cf) | 608 | 460 | 518 |
+| whole run | `.ci/run` | | about 130 min (projected) | 57.5 min (6228 s of CPU) | 77.7 min (9112 s of CPU) | 77.5 min (9068 s of CPU) |
 
 The staircase took the linearity bench from 325 to 139 s a sample and the model bench from 2255 to
 558 s summed, so the run of 30b01aa ended green in 57.5 minutes, within the plan's 65. With
@@ -134,4 +135,15 @@ SIGNOFF PASS, both faults failing their rows: function_tt at 199 % and model_agr
 leaves 42 minutes for the modes' 20 and the macro's 12 (signoff/pending: ci_time). The same run on 3713a1f, with the driver bench's partner coupling, ended green in 74.6 minutes (8781 s of CPU; spec check 3797 s, faults 472 s), helm_current SIGNOFF PASS with the same figures and core SIGNOFF OPEN on four pending rows (inv_edge, driver_mbb and the two kicks). The build, pytest (270 tests, 58
 s), the own rule check and core.toml took 3.6 minutes, core ending SIGNOFF OPEN on its two kick
 rows.
+
+The run of e261610 ended green in 77.5 minutes (9068 s of CPU): helm_current SIGNOFF PASS with
+both faults failing their rows (crossed_steering_lines: function_tt at 199 %, 110 s;
+replica_one_short: model_agreement at 1.012 to 1.016 LSB, 516 s), core
+SIGNOFF OPEN on the two kick rows alone, pytest 287 tests in 65 s, build, pytest, the own rule
+check and core.toml 4.1 minutes. Its 5 ns staircase edges took a linearity sample from 208 to 198
+s, 5 % against the 12 % that one deck showed side by side (doc/design-notes.md, "A 5 ns edge for
+the staircase"); the transfer, settle and model benches took as long or a little longer, with the
+array's 56 more extracted fingers. So the drivers step stays over the plan's 65 minutes by 12.5
+(signoff/pending: ci_time), within CI's 120 with 42 to spare for the modes (20) and the macro
+(12).
 
