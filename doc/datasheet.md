@@ -121,7 +121,7 @@ says so. LSB is 1 uA (low range) or 5 uA (high range); span is 127 LSB.
 | Output coefficient, code 0 | slope of I_out against V(iout) at vmid +- 0.1 V, both ranges | 0.213 | 0.229 | 0.243 % of span / V | | compliance, extracted core |
 | Output coefficient, code 64 | same | 0.181 | 0.199 | 0.218 % of span / V | | compliance, extracted core |
 | Output coefficient, code 127 | same | 0.206 | 0.234 | 0.271 % of span / V | | compliance, extracted core |
-| Supply coefficient, code 0 | (I(3.6 V) - I(3.0 V)) / 0.6 V, output at vmid | -0.298 | -0.270 (low), -0.273 (high) | -0.252 % of span / V | | compliance, extracted core |
+| Supply coefficient, code 0 | (I(3.6 V) - I(3.0 V)) / 0.6 V, summing node held at the corner's vmid (1.65 V at tt) while vdd moves | -0.298 | -0.270 (low), -0.273 (high) | -0.252 % of span / V | | compliance, extracted core |
 | Supply coefficient, code 64 | same | -0.083 | -0.075 | -0.070 % of span / V | | compliance, extracted core |
 | Supply coefficient, code 127 | same | 0.075 | 0.076 | 0.078 % of span / V | | compliance, extracted core |
 | Output voltage range, low end | current at codes 0, 64, 127 within 0.5 LSB of its value at vmid, both ranges | 0.571 | 0.612 | 0.652 V | | compliance, extracted core |
