@@ -10,11 +10,14 @@ PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists array layout model rules plots test pytest signoff crossings amplifier \
+.PHONY: all netlists array layout model transfer rules plots test pytest signoff crossings amplifier \
         compliance mismatch300 array_ir clean
 
-# the configuration simulates the drawn leaves, so their layouts come first
 all: netlists array layout model
+
+# the whole circuit at tt, codes 0, 64 and 127 in both ranges (about a minute on two cores); the
+# configuration simulates the drawn leaves, so their layouts come first
+transfer: netlists array layout model
 	signoff sim signoff/helm_current.toml transfer --corner tt
 
 netlists: $(NETLISTS)

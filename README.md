@@ -136,7 +136,8 @@ doc/datasheet.md, lists every figure with its conditions and its run.
 ## Commands
 
 ```
-make             # netlists, the generated array, the layouts, the model, and the transfer bench at tt
+make             # netlists, the generated array, the layouts and the model
+make transfer    # the transfer bench at tt on the extracted leaves (about a minute)
 make layout      # every drawn leaf: build/layout/CELL.mag and CELL.gds
 make model       # the Verilog-A model, compiled by OpenVAF: build/model/helm_current.osdi
 make test        # pytest, the own rule check of the layouts, then signoff run on every configuration in signoff/
