@@ -147,3 +147,9 @@ array's 56 more extracted fingers. So the drivers step stays over the plan's 65 
 (signoff/pending: ci_time), within CI's 120 with 42 to spare for the modes (20) and the macro
 (12).
 
+
+The same run on 75928b5 ran the same circuits and benches as e261610; only the datasheet's text
+differed. It ended green in 85.2 minutes (5112 s by `.ci/run`, 9998 s of CPU): spec check 4221 s,
+faults 592 s, core.toml's spec 191 s, pytest 287 tests in 85 s. helm_current was SIGNOFF PASS with
+the same figures, and core was SIGNOFF OPEN on the two kick rows. So the 2-core time of unchanged
+work moves by about 10 % from run to run. The ci_time row keeps the 77.5 minutes of e261610.
