@@ -893,3 +893,15 @@ the final driver took 10,343 iterations, 2,715 points and 107.4 s with 2 ns edge
 iterations, 2,553 points and 94.9 s with 5 ns edges: 15 % fewer iterations, 12 % less time. So
 the staircase's edge is 5 ns (helm/staircase.py, EDGE) and the retry keeps 2 ns (RETRY_EDGE);
 the 10 ns figures above are kept as the record of the trial.
+
+## The transfer bench took `make` past a minute
+
+`make` ran the transfer bench at tt after the build. On a fresh clone held to two cores it took
+76 s: about 8 s to build, about 10 s to extract the leaves, and 50 to 60 s for the deck. Each of
+the deck's six operating points starts from zero by dynamic gmin stepping, which takes 6 to 14 s
+a point (stdout time stamps, one core, commit 75928b5). The first attempt tried one DC sweep of
+the range pin per code, hoping each second point would continue from the first. It took 424 s,
+because every sweep's first point fell to true gmin stepping, which failed, before dynamic gmin
+stepping completed. That attempt was not kept. Fix: `make` builds only (7.4 s), and the same
+bench is `make transfer` (61 s). The deck itself is unchanged. A faster start for its operating
+points is not found yet; it would speed CI's transfer runs too (212 s summed on e261610).
