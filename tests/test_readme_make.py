@@ -29,4 +29,8 @@ def test_readme_first_command_on_a_fresh_clone(tmp_path):
     result = subprocess.run(readme_first_command().split(), cwd=clone, env=environment,
                             capture_output=True, text=True, timeout=1800)
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
-    assert "func_err_pct" in result.stdout
+    # make builds: the leaf netlists, the array, the drawn blocks and the model, all up to date
+    for product in ("build/xschem/hc_amp.spice", "spice/hc_array.spice",
+                    "build/layout/hc_array.gds", "build/model/helm_current.osdi"):
+        assert (clone / product).stat().st_size > 0, product
+    assert subprocess.run(["make", "-q", "all"], cwd=clone, env=environment).returncode == 0
