@@ -903,5 +903,8 @@ a point (stdout time stamps, one core, commit 75928b5). The first attempt tried 
 the range pin per code, hoping each second point would continue from the first. It took 424 s,
 because every sweep's first point fell to true gmin stepping, which failed, before dynamic gmin
 stepping completed. That attempt was not kept. Fix: `make` builds only (7.4 s), and the same
-bench is `make transfer` (61 s). The deck itself is unchanged. A faster start for its operating
+bench is `make transfer` (61 s). The test of the README's first command on a fresh clone
+(tests/test_readme_make.py) had looked for the bench's output, so CI failed in pytest after the
+move; it now checks that `make` leaves the netlists, the array, the layouts and the model built
+and up to date (`make -q all`). The deck itself is unchanged. A faster start for its operating
 points is not found yet; it would speed CI's transfer runs too (212 s summed on e261610).
