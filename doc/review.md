@@ -153,3 +153,9 @@ differed. It ended green in 85.2 minutes (5112 s by `.ci/run`, 9998 s of CPU): s
 faults 592 s, core.toml's spec 191 s, pytest 287 tests in 85 s. helm_current was SIGNOFF PASS with
 the same figures, and core was SIGNOFF OPEN on the two kick rows. So the 2-core time of unchanged
 work moves by about 10 % from run to run. The ci_time row keeps the 77.5 minutes of e261610.
+
+The same run on 6e3d715, whose fresh-clone test of `make` no longer runs the transfer bench, ended
+green in 80.7 minutes (4840 s by `.ci/run`, 9479 s of user CPU): spec check 4045 s, faults 537 s,
+core.toml's spec 224 s, pytest 287 tests in 17 s. helm_current was SIGNOFF PASS, 14 of 14, both
+faults caught; core was SIGNOFF OPEN on the two kick rows. The ci_time row keeps the 77.5 minutes
+of e261610.
